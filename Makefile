@@ -1,0 +1,40 @@
+# MUDIF build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/mudif.toml
+JOBS ?= 8
+
+.PHONY: all rtl gmid pytest signoff test typical clean
+
+all: rtl
+
+# Compile the sequencer for d_cosim
+rtl: build/rtl/mudif_seq.vvp
+
+build/rtl/mudif_seq.vvp: rtl/mudif_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Rebuild the gm/ID tables
+gmid:
+	$(PYTHON) tools/gmid/sweep.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# Run every test and the whole sign-off
+test: rtl pytest signoff
+
+# Run the channel at the typical corner and print its main figures
+typical: rtl
+	$(SIGNOFF) sim $(CONFIG) func --corner tt
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt
+	$(SIGNOFF) sim $(CONFIG) cutoff --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, and again
+later for the cases listed under R13 to R16. Each finding below names the case that failed, how
+serious it is, the fix that the design now carries, and the run or test that covers it. A finding
+marked *open* has no covering run yet, and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Noise of int2 and int3 reaches the output weighted by 2.16 and 1.10 in power, so 12 nA a node
+       gives about 29 nA at 27 C against 25 nA.
+     - high
+     - 8 nA a node, at most 550 uS of gm on a node side, pfet sources at gm/ID 4, signal coupling
+       of 0.7 or more.
+     - ``noise`` row at every corner; the bench prints each block's share.
+   * - R2
+     - At ss_cold the bias start-up and the slewing of 7.5 pF of gates from one replica outlast the
+       320 ns of reset, so the gates are sampled low and the nodes rail.
+     - high
+     - Bias to 95% in 100 ns, boosted level drive while ``fgrst`` is high, 16 cycles kept.
+     - ``startup`` row; ``wake`` row at ss_cold; the wake bench prints the level errors at the
+       fall of ``fgrst``.
+   * - R3
+     - During reset ``vcm`` takes the imbalance of every source and sink on the clamped nodes, up
+       to 324 uA if ``vbp`` rises first.
+     - high
+     - Replicas fed from the mirror of the sources, at the devices' drain voltage; ``vcm`` a
+       two-sided buffer within 10 mV at 60 uA.
+     - ``wake`` row at every corner; the wake bench prints the ``vcm`` excursion.
+   * - R4
+     - Linear 8% trim steps from code 4 reach only 1.26, and keeping a bracketing code errs by a
+       whole step (4.24 MHz at ff_hot).
+     - high
+     - Geometric 7.9% steps from 0.75 to 1.28; the search keeps the nearer bracketing code.
+     - ``cutoff`` row; the bench prints the untrimmed cutoff and the code.
+   * - R5
+     - A fixed Q-compensation ratio against node loading that moves 30% over corners leaves 6.5% of
+       residual loss and 1.0 dB of ripple.
+     - medium
+     - Node loading under 2 uS a side (L of 2 um or more on every drain at a node), compensation
+       units of 1% of the gate.
+     - ``ripple`` row; the stab bench prints the net node conductance.
+   * - R6
+     - At 20 uA int1 takes 10 uA of common mode, and with a common-mode gain near 0.5 the CMFF
+       copies cut off at ff_hot and the lowest code.
+     - medium
+     - int1 common-mode gain at most 0.3; every copy keeps 2 uA.
+     - ``wake`` row; the wake bench prints the least copy current.
+   * - R7
+     - A plain nfet_01v8 reset switch passing 0.65 V at 1.425 V, ss, -20 C barely settles 0.5 pF
+       in 250 ns.
+     - medium
+     - nfet_01v8_lvt reset and clamp switches, with transmission gates for ``vfgm``.
+     - ``wake`` row at ss_cold; ``hold`` row at ff_hot.
+   * - R8
+     - ``ready`` falls with the raw enable, so a glitch shorter than a clock clears it for the
+       whole burst.
+     - medium
+     - ``ready`` is cleared by the synchronised enable only.
+     - open: the sequencer's own testbench with a glitch case is not built yet.
+   * - R9
+     - A 1 GH holder on a 0.5 pF gate resonates at 7 Hz, so a loop-gain sweep from 1 Hz finds a
+       false crossing.
+     - medium
+     - Holder of 1e12 H, every small-signal sweep from 1 kHz.
+     - ``stability`` row; the phase-margin tests in ``tests/test_measure.py``.
+   * - R10
+     - The first signal-flow figure sent pairs to the wrong integrators, and a crossed pair read the
+       wrong way makes int1 and int3 positive feedback.
+     - low
+     - A connection table with every pair's destination and crossing.
+     - ``function`` and ``cutoff`` rows; the wake bench prints the output polarity
+       (``output_mv``).
+   * - R11
+     - int1 had 0.67 pF left after the photodiode while its own devices take about 0.77 pF.
+     - low
+     - int1 is sized first and sets g_me for all three.
+     - ``cutoff`` row near code 4 at typical.
+   * - R12
+     - A sinking photocurrent cuts off an int1 output device at 14 uA.
+     - low
+     - The photocurrent flows into ``inp``, 0 to 20 uA.
+     - ``func`` and ``wake`` benches.
+   * - R13
+     - 20 uA into ``inp`` raises int1's input-pair current and so its g_me, which moves the cutoff
+       up about 5%, while a dark AC run passes the row.
+     - high
+     - The cutoff bench chooses the code at 10 uA and judges cutoff and ripple at 0 and 20 uA,
+       printing the worst.
+     - ``cutoff`` row (``f3db_0ua_mhz``, ``f3db_20ua_mhz``).
+   * - R14
+     - New trim pins act on the sources at once, but the gates keep the old code's charge, so a
+       calibration made while awake lands a code off at the next wake.
+     - medium
+     - The sequencer latches ``trim[2:0]`` only while ``bias_en`` is low; a new code takes effect
+       at the next wake.
+     - open: the sequencer's own testbench is not built yet.
+   * - R15
+     - A leaking gate pulls its node along through the input pair's feedback, so probing gate
+       voltages reads almost no droop while charge is lost.
+     - medium
+     - ``droop_mv`` is the charge through each reset switch over 100 us over that gate's total
+       capacitance, worst gate; the node drift is printed too.
+     - ``hold`` row.
+   * - R16
+     - The ``vcm`` buffer is a feedback amplifier whose stability no bench shows, and ringing at the
+       fall of ``fgrst`` stores wrong charge.
+     - medium
+     - The buffer senses ``vcm`` on its own port, ``vcmsense``, so its loop can be cut. Its margin
+       is measured in reset with the clamps closed, sourcing and sinking 60 uA, and awake with the
+       clamps open, and ``pm_deg`` is the worst of every loop.
+     - ``stability`` row (``pm_vcm_source_deg``, ``pm_vcm_sink_deg``, ``pm_vcm_awake_deg``); the
+       stab bench also prints ``vcm_load_step_mv``.

@@ -1,0 +1,9 @@
+* MUDIF integrator 2, inductor node
+.subckt mudif_int2 vdd vss p n ap an bp bn vbp vfgi vfgo vfgm vcm fgrst fgrstb clamp clampb
+xcore vdd vss p n ap an bp bn vss vss vbp vdd vfgi vfgo vfgm vcm fgrst fgrstb clamp clampb mudif_intcore
+
+* integrating capacitors, tau2 = 40.8 ns with the core's own 1.6 pF
+xcip p vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+xcin n vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+* bottom plates on vss, top plates on the nodes
+.ends mudif_int2

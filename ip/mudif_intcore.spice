@@ -1,0 +1,116 @@
+* MUDIF floating-gate integrator core
+.subckt mudif_intcore vdd vss inp inn oap oan obp obn ocp ocn vbp vbpc vfgi vfgo vfgm vcm fgrst fgrstb clamp clampb
+
+* input pair, 3-input floating gates (own node, other node, control)
+* gm/ID 16.5 at 12 uA, L = 2 for gds under 0.2 uS (tools/gmid nfet_01v8 L=2)
+xmip inp fgip vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmin inn fgin vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* own and cross coupling 0.4 each of the 1.24 pF gate, so g_cm = 0.81 gm
+xcownp fgip inp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcownn fgin inn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* cross is own plus three Q-compensation units of 12 fF (1% of the gate each)
+* three units cancel about 6 uS of node loading (stab bench, gnet)
+xcxp fgip inn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcxn fgin inp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcq1p fgip inn sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xcq2p fgip inn sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xcq3p fgip inn sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xcq1n fgin inp sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xcq2n fgin inp sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xcq3n fgin inp sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xcctlip fgip vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xcctlin fgin vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* input pair sources, six unit pfets (2 uA each at code 4)
+* gm/ID 4 at L = 4 keeps their noise and gds low (tools/gmid pfet_01v8_lvt L=4)
+xmsip inp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmsin inn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* output floating gates, own node and control
+* W = 4 gives gm/ID 10.5 at 8 uA, so g_me = 0.75 gm = 63 uS
+xmoap oap fgop vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoan oan fgon vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmobp obp fgop vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmobn obn fgon vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoc1p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoc1n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoc2p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoc2n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmosp vs fgop vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmosn vs fgon vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* k_o = 0.75 against five gates of about 40 fF each
+xcop fgop inp sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
+xcon fgon inn sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
+xcctlop fgop vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xcctlon fgon vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* CMFF mirror on shared floating gates, diode by coupling to the sense node
+* gm/ID 5.5 at 8 uA keeps its noise low and V_dsat at 0.3 V
+xmdp vs fgmp vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmdn vs fgmn vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmcap oap fgmp vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmcan oan fgmn vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmcbp obp fgmp vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmcbn obn fgmn vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmcc1p ocp fgmp vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmcc1n ocn fgmn vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmcc2p ocp fgmp vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+xmcc2n ocn fgmn vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32
+* k_m = 0.7 against five gates of about 15 fF
+xcmp fgmp vs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcmn fgmn vs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcctlmp fgmp vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xcctlmn fgmn vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* output drain sources, 2 I_B2 per drain
+xmsap oap vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsan oan vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsbp obp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsbn obn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsc1p ocp vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsc1n ocn vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsc2p ocp vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsc2n ocn vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* sense node source feeds two sense copies and two diodes
+xmss vs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+
+* floating-gate reset pairs, lvt for overdrive at ss and -20 C
+xrip fgip fgrst vfgi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrin fgin fgrst vfgi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrop fgop fgrst vfgo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xron fgon fgrst vfgo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vfgm sits near 0.9 V, so its pairs are transmission gates
+xrmp fgmp fgrst vfgm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrmn fgmn fgrst vfgm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrmpp fgmp fgrstb vfgm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrmpn fgmn fgrstb vfgm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* clamps to vcm, 100 Ohm so 20 uA drops under 2 mV
+xkp inp clamp vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xkn inn clamp vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xks vs clamp vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet halves hold the nodes when vcm is high at ff
+xkpp inp clampb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkpn inn clampb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads, estimated
+* MIM bottom plates (15% of the plate) land on the nodes
+cbpp inp vss 160f
+cbpn inn vss 160f
+cbps vs vss 35f
+cwp inp vss 20f
+cwn inn vss 20f
+cws vs vss 10f
+cwfip fgip vss 4f
+cwfin fgin vss 4f
+cwfop fgop vss 4f
+cwfon fgon vss 4f
+cwfmp fgmp vss 3f
+cwfmn fgmn vss 3f
+cwoap oap vss 10f
+cwoan oan vss 10f
+cwobp obp vss 10f
+cwobn obn vss 10f
+cwocp ocp vss 10f
+cwocn ocn vss 10f
+.ends mudif_intcore

@@ -1,0 +1,575 @@
+"""Bench measurement tests."""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import post  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+FIGURE_LINE = re.compile(r"[A-Za-z_][A-Za-z0-9_]* = -?[0-9.]+(e[-+][0-9]+)?")
+
+# Each file in tests/cases is what its deck below wrote when run as `ngspice -b DECK` with
+# ngspice 45 in that folder. test_case_matches_its_deck runs every deck again.
+CASE_DECKS = {
+    "settle_rc.txt": """\
+rc step behind an enable edge
+ven en 0 pwl(0 0 200n 0 201n 1.5)
+r1 en out 10k
+c1 out 0 10p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10n 3u
+wrdata settle_rc.txt v(en) v(out)
+.endc
+.end
+""",
+    "tones_rc.txt": """\
+two tones through an rc lowpass
+v1 in mid dc 0.5 sin(0.5 0.1 1meg)
+v2 mid 0 dc 0 sin(0 0.05 10meg)
+r1 in out 1k
+c1 out 0 80p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2n 2u 0.98u 2n
+wrdata tones_rc.txt v(in) v(out)
+.endc
+.end
+""",
+    "chebyshev_ladder.txt": """\
+third-order 0.5 dB chebyshev ladder
+vin in 0 dc 0 ac 2
+rs in n1 1k
+c1 n1 0 59.32p
+l2 n1 out 40.756u
+c3 out 0 59.32p
+rl out 0 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1k 100meg
+wrdata chebyshev_ladder.txt v(out)
+.endc
+.end
+""",
+    "noise_resistor.txt": """\
+noise of a resistor at a current input
+i1 0 out dc 0 ac 1
+r1 out 0 10k
+c1 out 0 10p
+.options sparse
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(out) i1 dec 20 1k 100meg
+setplot noise1
+wrdata noise_resistor.txt inoise_spectrum onoise_spectrum
+.endc
+.end
+""",
+    "loop_gains.txt": """\
+two-pole loop gains from buffered rc sections
+vac in 0 dc 0 ac 1
+r1 in a1 1k
+c1 a1 0 15.9155n
+e1 b1 0 a1 0 100
+r2 b1 ta 1k
+c2 ta 0 15.9155p
+e2 b2 0 a1 0 100
+r3 b2 tb 1k
+c3 tb 0 159.155p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1k 1g
+let loop_a = v(ta)
+let loop_b = v(tb)
+wrdata loop_gains.txt loop_a loop_b
+.endc
+.end
+""",
+}
+
+
+def pole(resistance, capacitance):
+    return 1.0 / (2.0 * math.pi * resistance * capacitance)
+
+
+def two_pole_margin(gain, first, second):
+    """Return the exact phase margin of gain / ((1 + s/first)(1 + s/second))."""
+    a = 1.0 / (first * second) ** 2
+    b = 1.0 / first ** 2 + 1.0 / second ** 2
+    c = 1.0 - gain ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4.0 * a * c)) / (2.0 * a))
+    return 180.0 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+
+
+def chebyshev_magnitude(f, ripple_edge):
+    epsilon_squared = 10.0 ** 0.05 - 1.0
+    x = f / ripple_edge
+    return 1.0 / np.sqrt(1.0 + epsilon_squared * (4.0 * x ** 3 - 3.0 * x) ** 2)
+
+
+def ladder_response(f):
+    """Return v(out) of the Chebyshev ladder deck, solved by hand."""
+    s = 2j * np.pi * f
+    source, load, capacitance, inductance = 1e3, 1e3, 59.32e-12, 40.756e-6
+    tail = 1.0 / (s * capacitance + 1.0 / load)
+    branch = s * inductance + tail
+    head = 1.0 / (s * capacitance + 1.0 / branch)
+    return 2.0 * head / (source + head) * tail / branch
+
+
+def run_post(argv, capsys):
+    code = post.main(argv)
+    lines = capsys.readouterr().out.splitlines()
+    for line in lines:
+        assert FIGURE_LINE.fullmatch(line), line
+    return code, dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
+
+
+def garble(tmp_path, case, row, replace):
+    lines = (CASES / case).read_text().splitlines()
+    lines[row] = replace(lines[row])
+    target = tmp_path / case
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+# Reader
+
+def test_reader_takes_scale_and_real_vectors():
+    columns = measure.read_wrdata(CASES / "settle_rc.txt", ["time", "v(en)", "v(out)"])
+    assert columns["time"][0] == 0.0
+    assert columns["time"][-1] == pytest.approx(3e-6)
+    assert columns["v(en)"][-1] == pytest.approx(1.5)
+    assert columns["v(out)"].dtype == float
+    assert len(columns["time"]) == len(columns["v(out)"]) > 100
+
+
+def test_reader_pairs_complex_columns():
+    columns = measure.read_wrdata(CASES / "loop_gains.txt", ["frequency", "loop_a", "loop_b"])
+    assert columns["loop_a"].dtype == complex
+    assert columns["loop_a"][0].real == pytest.approx(99.0, rel=1e-2)
+    assert columns["loop_a"][0].imag < 0
+
+
+def test_reader_rejects_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_wrdata(tmp_path / "absent.txt", ["time"])
+
+
+def test_reader_rejects_missing_name():
+    with pytest.raises(measure.MeasureError, match="no vector v\\(outp\\)"):
+        measure.read_wrdata(CASES / "settle_rc.txt", ["time", "v(outp)"])
+
+
+def test_reader_rejects_short_row(tmp_path):
+    path = garble(tmp_path, "settle_rc.txt", 40, lambda line: line.rsplit(None, 1)[0])
+    with pytest.raises(measure.MeasureError, match=":41: 2 columns"):
+        measure.read_wrdata(path, ["time", "v(out)"])
+
+
+def test_reader_rejects_non_number(tmp_path):
+    path = garble(tmp_path, "settle_rc.txt", 12, lambda line: line.replace("e-0", "x-0", 1))
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(path, ["time", "v(out)"])
+
+
+def test_reader_rejects_nan(tmp_path):
+    path = garble(tmp_path, "settle_rc.txt", 12, lambda line: line.rsplit(None, 1)[0] + "  nan")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.read_wrdata(path, ["time", "v(out)"])
+
+
+def test_reader_rejects_missing_header(tmp_path):
+    lines = (CASES / "settle_rc.txt").read_text().splitlines()[1:]
+    path = tmp_path / "bare.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="no header"):
+        measure.read_wrdata(path, ["time"])
+
+
+def test_reader_rejects_appended_block(tmp_path):
+    text = (CASES / "settle_rc.txt").read_text()
+    path = tmp_path / "twice.txt"
+    path.write_text(text + text)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(path, ["time", "v(out)"])
+
+
+def test_reader_rejects_repeated_scale(tmp_path):
+    path = tmp_path / "unshared.txt"
+    path.write_text(" time v(in) time v(out)\n 0 0 0 0\n 1e-9 1 1e-9 0.5\n")
+    with pytest.raises(measure.MeasureError, match="wr_singlescale"):
+        measure.read_wrdata(path, ["time", "v(out)"])
+
+
+def test_reader_rejects_name_with_spaces(tmp_path):
+    path = tmp_path / "spaces.txt"
+    path.write_text(" time v(a) - v(b)\n 0 0\n 1e-9 1\n")
+    with pytest.raises(measure.MeasureError, match="name it with let"):
+        measure.read_wrdata(path, ["time", "v(a)"])
+
+
+def test_reader_rejects_backward_scale(tmp_path):
+    path = tmp_path / "backward.txt"
+    path.write_text(" time v(a)\n 0 0\n 2e-9 1\n 1e-9 1\n")
+    with pytest.raises(measure.MeasureError, match="runs backwards"):
+        measure.read_wrdata(path, ["time", "v(a)"])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("case", sorted(CASE_DECKS))
+def test_case_matches_its_deck(case, tmp_path):
+    deck = tmp_path / (Path(case).stem + ".sp")
+    deck.write_text(CASE_DECKS[case])
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, timeout=60)
+    names = (CASES / case).read_text().split("\n", 1)[0].split()
+    stored = measure.read_wrdata(CASES / case, dict.fromkeys(names))
+    fresh = measure.read_wrdata(tmp_path / case, dict.fromkeys(names))
+    for name in stored:
+        np.testing.assert_allclose(fresh[name], stored[name], rtol=1e-6, atol=1e-15)
+
+
+# Worst of several
+
+@pytest.mark.parametrize("values", [[61.0, 74.5, 58.2], [58.2, 74.5, 61.0]])
+def test_worst_margin_is_least_in_any_order(values):
+    assert measure.worst(values, "min") == 58.2
+
+
+@pytest.mark.parametrize("values", [{"fg1": 1.2, "fg2": 4.7}, {"fg2": 4.7, "fg1": 1.2}])
+def test_worst_droop_is_largest_in_any_order(values):
+    assert measure.worst(values, "max") == 4.7
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("nan"), 1.0]])
+def test_worst_rejects_empty_and_nan(values):
+    with pytest.raises(measure.MeasureError):
+        measure.worst(values, "min")
+
+
+def test_worst_rejects_unknown_pick():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, 2.0], "mean")
+
+
+# Crossing
+
+def test_crossing_interpolates_enable_edge():
+    t = np.array([0.0, 200e-9, 201e-9, 500e-9])
+    y = np.array([0.0, 0.0, 1.5, 1.5])
+    assert measure.crossing_time(t, y, 0.75) == pytest.approx(200.5e-9, rel=1e-9)
+
+
+def test_crossing_picks_direction():
+    t = np.arange(7.0)
+    y = np.array([0.0, 0.0, 2.0, 2.0, 2.0, 0.0, 0.0])
+    assert measure.crossing_time(t, y, 0.5, rising=True) == pytest.approx(1.25)
+    assert measure.crossing_time(t, y, 0.5, rising=False) == pytest.approx(4.75)
+
+
+def test_crossing_rejects_level_never_reached():
+    with pytest.raises(measure.MeasureError, match="no rising crossing"):
+        measure.crossing_time([0.0, 1.0, 2.0], [0.0, 1.0, 1.2], 1.5)
+
+
+# Settling
+
+@pytest.mark.parametrize("tolerance", [0.01, 0.001])
+@pytest.mark.parametrize("final", [1.0, -2.0])
+def test_settling_of_first_order_step(tolerance, final):
+    tau = 200e-9
+    t = np.linspace(0.0, 12e-6, 24001)
+    y = np.where(t < 1e-6, 0.0, final * (1.0 - np.exp(-(t - 1e-6) / tau)))
+    settle = measure.settling_time(t, y, 1e-6, tolerance)
+    assert settle == pytest.approx(tau * math.log(1.0 / tolerance), rel=2e-3)
+
+
+def test_settling_after_overshoot():
+    t = [0.0, 1.0, 2.0, 3.0, 20.0]
+    y = [0.0, 0.9, 1.04, 1.0, 1.0]
+    assert measure.settling_time(t, y, 0.5) == pytest.approx(2.75 - 0.5)
+
+
+def test_settling_after_undershoot():
+    t = [0.0, 1.0, 2.0, 3.0, 20.0]
+    y = [0.0, 1.1, 0.95, 1.0, 1.0]
+    assert measure.settling_time(t, y, 0.5) == pytest.approx(2.8 - 0.5)
+
+
+def test_settling_inside_band_from_start_is_zero():
+    t = [0.0, 1.0, 2.0, 3.0, 10.0]
+    y = [0.0, 0.995, 1.004, 1.0, 1.0]
+    assert measure.settling_time(t, y, 1.0) == 0.0
+
+
+def test_settling_rejects_unsettled_record():
+    t = np.linspace(0.0, 2e-6, 2001)
+    y = 1.0 - np.exp(-t / 1e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settling_time(t, y, 0.0)
+
+
+def test_settling_rejects_zero_final_and_outside_start():
+    t = [0.0, 1.0, 2.0, 10.0]
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.settling_time(t, [0.0, 1.0, 0.0, 0.0], 0.5)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.settling_time(t, [0.0, 1.0, 1.0, 1.0], 11.0)
+
+
+# Cutoff and ripple
+
+SWEEP = np.logspace(3, 9, 301)
+
+
+def test_cutoff_of_first_order_lowpass():
+    gain = 1.0 / np.abs(1.0 + 1j * SWEEP / 1e6)
+    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(1e6, rel=2e-3)
+
+
+def test_cutoff_of_second_order_butterworth_is_relative_to_lowest_point():
+    gain = 0.5 / np.sqrt(1.0 + (SWEEP / 5e6) ** 4)
+    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(5e6, rel=2e-3)
+
+
+def test_cutoff_takes_complex_response_by_magnitude():
+    response = 1.0 / (1.0 + 1j * SWEEP / 2e6)
+    assert measure.cutoff_3db(SWEEP, response) == pytest.approx(2e6, rel=2e-3)
+
+
+def test_cutoff_of_chebyshev():
+    gain = chebyshev_magnitude(SWEEP, 5e6 / measure.CHEBYSHEV_EDGE_RATIO)
+    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(5e6, rel=2e-3)
+
+
+def test_cutoff_rejects_flat_response():
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.cutoff_3db(SWEEP, np.full(SWEEP.size, 0.9))
+
+
+def test_ripple_of_chebyshev():
+    edge = 5e6 / measure.CHEBYSHEV_EDGE_RATIO
+    gain = chebyshev_magnitude(SWEEP, edge)
+    assert measure.passband_ripple_db(SWEEP, gain, edge) == pytest.approx(0.5, abs=0.01)
+
+
+def test_ripple_of_butterworth_counts_gain_at_edge():
+    gain = 1.0 / np.sqrt(1.0 + (SWEEP / 5e6) ** 4)
+    assert measure.passband_ripple_db(SWEEP, gain, 5e6) == pytest.approx(3.0103, abs=0.005)
+    assert measure.passband_ripple_db(SWEEP, gain, 2.5e6) == pytest.approx(0.2633, abs=0.005)
+
+
+def test_ripple_rejects_edge_outside_sweep():
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.passband_ripple_db(SWEEP, np.ones(SWEEP.size), 2e9)
+
+
+# Noise
+
+NOISE_SWEEP = np.logspace(3, 8, 51)
+
+
+def test_rms_of_white_density():
+    density = np.full(NOISE_SWEEP.size, 2e-12)
+    rms = measure.rms_noise(NOISE_SWEEP, density, 1e4, 5e6)
+    assert rms == pytest.approx(2e-12 * math.sqrt(5e6 - 1e4), rel=1e-9)
+
+
+def test_rms_of_flicker_density_with_ends_between_points():
+    corner = 1e-20
+    density = np.sqrt(corner / NOISE_SWEEP)
+    rms = measure.rms_noise(NOISE_SWEEP, density, 1.5e4, 3.3e6)
+    assert rms == pytest.approx(math.sqrt(corner * math.log(3.3e6 / 1.5e4)), rel=1e-9)
+
+
+def test_rms_of_white_plus_flicker_density():
+    white, corner = 1e-24, 1e-19
+    density = np.sqrt(white + corner / NOISE_SWEEP)
+    expected = math.sqrt(white * (5e6 - 1e4) + corner * math.log(5e6 / 1e4))
+    assert measure.rms_noise(NOISE_SWEEP, density, 1e4, 5e6) == pytest.approx(expected, rel=5e-3)
+
+
+def test_rms_rejects_band_outside_data():
+    density = np.full(NOISE_SWEEP.size, 1e-12)
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        measure.rms_noise(NOISE_SWEEP, density, 500.0, 5e6)
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        measure.rms_noise(NOISE_SWEEP, density, 1e4, 2e8)
+
+
+def test_rms_rejects_negative_density():
+    density = np.full(NOISE_SWEEP.size, 1e-12)
+    density[7] = -1e-12
+    with pytest.raises(measure.MeasureError, match="negative"):
+        measure.rms_noise(NOISE_SWEEP, density, 1e4, 5e6)
+
+
+# Tones
+
+def uneven_two_tones():
+    generator = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, 5e-6], generator.uniform(0.0, 5e-6, 20000))))
+    y = (0.3 + 1.0 * np.sin(2 * np.pi * 1e6 * t + 0.4)
+         + 0.02 * np.sin(2 * np.pi * 20e6 * t + 1.1))
+    return t, y
+
+
+def test_tone_amplitudes_on_uneven_steps():
+    t, y = uneven_two_tones()
+    assert measure.tone_amplitude(t, y, 1e6, 1e-6, 4e-6) == pytest.approx(1.0, rel=1e-3)
+    assert measure.tone_amplitude(t, y, 1e6, 1e-6, 4e-6, 20e6) == pytest.approx(1.0, rel=1e-3)
+    assert measure.tone_amplitude(t, y, 20e6, 1e-6, 4e-6, 1e6) == pytest.approx(0.02, rel=1e-2)
+
+
+def test_tone_rejects_partial_periods():
+    t, y = uneven_two_tones()
+    with pytest.raises(measure.MeasureError, match="whole number"):
+        measure.tone_amplitude(t, y, 1e6, 1e-6, 3.5e-6)
+
+
+def test_tone_rejects_window_outside_record():
+    t, y = uneven_two_tones()
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        measure.tone_amplitude(t, y, 1e6, 3e-6, 6e-6)
+
+
+# Phase margin
+
+def test_phase_margin_of_two_pole_loop():
+    s = 1j * SWEEP
+    loop = 1000.0 / ((1.0 + s / 1e4) * (1.0 + s / 5e6))
+    expected = two_pole_margin(1000.0, 1e4, 5e6)
+    assert measure.phase_margin(SWEEP, loop) == pytest.approx(expected, abs=0.2)
+    assert measure.phase_margin(SWEEP, -loop) == pytest.approx(expected - 180.0, abs=0.2)
+
+
+@pytest.mark.parametrize("slope, expected", [(-20.0, 82.0), (20.0, 180.0 - 123.0 - 1.0 / 3.0)])
+def test_phase_margin_is_worst_of_several_crossings(slope, expected):
+    # |T| crosses 1 at log f = 4.333, 5.5 and 6.4, and the phase is linear in log f
+    log_f = np.linspace(3.0, 9.0, 601)
+    log_magnitude = np.interp(log_f, [3.0, 5.0, 6.0, 8.0, 9.0], [1.0, -0.5, 0.5, -2.0, -3.0])
+    start = -30.0 if slope < 0 else -150.0
+    phase = np.radians(start + slope * (log_f - 3.0))
+    loop = 10.0 ** log_magnitude * np.exp(1j * phase)
+    assert measure.phase_margin(10.0 ** log_f, loop) == pytest.approx(expected, abs=1e-6)
+
+
+def test_phase_margin_rejects_loop_without_crossing():
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.phase_margin(SWEEP, 0.5 / (1.0 + 1j * SWEEP / 1e6))
+
+
+# Command line on ngspice records
+
+def test_post_settle(capsys):
+    code, figures = run_post(
+        ["settle", str(CASES / "settle_rc.txt"), "--start", "v(en)", "--signal", "v(out)"], capsys)
+    assert code == 0
+    assert figures == {"settle_us": pytest.approx(100e-9 * math.log(100.0) * 1e6, rel=2e-3)}
+
+
+def test_post_tones(capsys):
+    fc = pole(1e3, 80e-12)
+    expected = {frequency: -10.0 * math.log10(1.0 + (frequency / fc) ** 2) for frequency in (1e6, 10e6)}
+    code, figures = run_post(
+        ["tones", str(CASES / "tones_rc.txt"), "--signal", "v(out)", "--input", "v(in)",
+         "--freqs", "1e6,10e6", "--window", "1e-6,2e-6", "--name", "select_db"], capsys)
+    assert code == 0
+    assert figures["gain_1mhz_db"] == pytest.approx(expected[1e6], abs=0.01)
+    assert figures["gain_10mhz_db"] == pytest.approx(expected[10e6], abs=0.03)
+    assert figures["select_db"] == pytest.approx(expected[1e6] - expected[10e6], abs=0.03)
+
+
+def test_post_ac(capsys):
+    # Find the ladder's exact figures by bisection and a dense sweep
+    low, high = 1e6, 1e7
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(ladder_response(middle)) > math.sqrt(0.5):
+            low = middle
+        else:
+            high = middle
+    edge = low / measure.CHEBYSHEV_EDGE_RATIO
+    passband = 20.0 * np.log10(np.abs(ladder_response(np.logspace(0.0, math.log10(edge), 20001))))
+
+    code, figures = run_post(["ac", str(CASES / "chebyshev_ladder.txt"), "--signal", "v(out)"], capsys)
+    assert code == 0
+    assert figures["f3db_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
+    assert figures["ripple_db"] == pytest.approx(np.ptp(passband), abs=0.005)
+
+
+def test_post_noise(capsys):
+    density = math.sqrt(4.0 * BOLTZMANN * 300.15 / 10e3)
+    code, figures = run_post(
+        ["noise", str(CASES / "noise_resistor.txt"), "--density", "inoise_spectrum",
+         "--band", "1e4,5e6", "--name", "in_rms_na", "--scale", "1e9"], capsys)
+    assert code == 0
+    assert figures == {"in_rms_na": pytest.approx(density * math.sqrt(5e6 - 1e4) * 1e9, rel=1e-3)}
+
+
+@pytest.mark.parametrize("loops", ["loop_a,loop_b", "loop_b,loop_a"])
+def test_post_pm(loops, capsys):
+    first = pole(1e3, 15.9155e-9)
+    expected_a = two_pole_margin(100.0, first, pole(1e3, 15.9155e-12))
+    expected_b = two_pole_margin(100.0, first, pole(1e3, 159.155e-12))
+    code, figures = run_post(["pm", str(CASES / "loop_gains.txt"), "--loops", loops], capsys)
+    assert code == 0
+    assert figures["pm_loop_a_deg"] == pytest.approx(expected_a, abs=0.2)
+    assert figures["pm_loop_b_deg"] == pytest.approx(expected_b, abs=0.2)
+    assert figures["pm_deg"] == figures["pm_loop_b_deg"]
+
+
+def test_post_reads_relative_file_in_run_folder(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, figures = run_post(["noise", "noise_resistor.txt", "--density", "inoise_spectrum",
+                              "--band", "1e4,5e6"], capsys)
+    assert code == 0
+    assert list(figures) == ["in_rms_na"]
+
+
+@pytest.mark.parametrize("argv", [
+    ["ac", "absent.txt", "--signal", "v(out)"],
+    ["ac", "{cases}/chebyshev_ladder.txt", "--signal", "v(outp)"],
+    ["ac", "{cases}/settle_rc.txt", "--signal", "v(out)"],
+    ["pm", "{cases}/noise_resistor.txt", "--loops", "inoise_spectrum"],
+    ["noise", "{cases}/noise_resistor.txt", "--density", "inoise_spectrum", "--band", "1e4,5e9"],
+    ["settle", "{cases}/tones_rc.txt", "--start", "v(in)", "--signal", "v(out)"],
+])
+def test_post_fails_without_figures(argv, capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    code, figures = run_post([field.format(cases=CASES) for field in argv], capsys)
+    assert code != 0
+    assert figures == {}
+
+
+def test_post_script_exits_non_zero_on_garbled_file(tmp_path):
+    path = garble(tmp_path, "chebyshev_ladder.txt", 100, lambda line: line[:30])
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "post.py"), "ac", str(path), "--signal", "v(out)"],
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert ":101:" in result.stderr

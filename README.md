@@ -1,0 +1,98 @@
+# MUDIF
+
+MUDIF is the monitor-photodiode channel of a burst-mode PON laser transmitter, built in SKY130 at
+1.5 V. The photodiode current enters a fully differential third-order 0.5 dB Chebyshev lowpass
+with a 5.0 MHz cutoff, made of three current-mode integrators with multiple-input floating gates,
+and leaves as a differential voltage of 10 kOhm across a kit-resistor load. The channel sleeps
+between bursts, and a small SystemVerilog sequencer wakes it: it enables the bias, resets every
+floating gate to its level for 16 clock cycles, releases the node clamps and raises `ready`.
+
+```
+  photodiode ──► inp ┌──────┐  A   ┌──────┐  A   ┌──────┐  C   ┌────────┐
+  dummy      ──► inn │ int1 │─────►│ int2 │─────►│ int3 │─────►│  load  │──► outp, outn
+                     │      │◄─────│      │◄─────│      │      │ 10 kOhm│
+                     └──┬───┘  B   └──────┘  A   └──┬───┘      └────────┘
+                        └─ B (own termination)      └─ B (own termination)
+
+  bias_en, fg_rst, clamp ──► drivers ──► reset and clamp switches of every integrator
+  trim[2:0] ──► bias (constant-gm core, vbp, vfgi, vfgo, vfgm, vcm)
+  clk 50 MHz, enable ──► mudif_seq ──► bias_en, fg_rst, clamp, ready, trim[2:0]
+```
+
+## Results
+
+Every figure below comes from one `signoff run signoff/mudif.toml -j 8` of the schematic, with
+estimated wire loads, at the corners of `signoff/mudif.limits.toml` (tt: 1.5 V, 27 C; ss_cold:
+ss, 1.425 V, -20 C, high resistors and capacitors; ff_hot: ff, 1.575 V, 85 C, low resistors and
+capacitors). No block is drawn yet, so nothing here is from an extracted layout.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Wake, enable to 1% of final with 20 uA (us) | at most 2.5 | 0.84 | 1.01 | 0.75 | met |
+| Cutoff, trimmed (MHz) | 4.4 to 5.6 | 4.73 | 3.82 | 5.22 | missed at ss_cold |
+| Passband ripple (dB) | at most 1.0 | 0.72 | 0.81 | 0.64 | met |
+| Floating-gate droop over 100 us (mV) | at most 5 | under 0.001 | under 0.001 | under 0.001 | met |
+| CMRR, 16 mismatch samples, worst (dB) | at least 25 | 35.1 | | | met |
+| Supply current, dark (uA) | at most 530 | 495 | | | met |
+| Power-down current (uA) | at most 2 | 0.0005 | 0.00001 | 0.079 | met |
+| Input noise, 10 kHz to 5 MHz (nA rms) | at most 25 | 38.4 | 38.8 | 46.0 | missed |
+| 1 MHz over 20 MHz gain (dB) | at least 30 | 42.7 | 52.1 | 38.3 | met |
+| Worst loop phase margin (deg) | at least 60 | 61.8 | 70.3 | | see below |
+| Bias start-up to 95% (ns) | at most 250 | 28.7 | 39.6 | 23.0 | met |
+
+The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+Rows that are not met, and parts that are not built yet (the Python model, the sequencer's own
+bench and flow, the drawn core), are listed with their figures and reasons in `signoff/pending`,
+which CI prints.
+
+## Running it
+
+You need `signoff`, the project's sign-off command, which judges every row against the locked
+limits. It is a tool that this project needs and does not contain. You also need ngspice 45,
+Icarus Verilog 13, Python 3.11 with numpy and pytest, and the sky130A kit under `$PDK_ROOT`.
+
+To run the channel at the typical corner and print its main figures:
+
+```
+make typical
+```
+
+To pass the tests (the measurement tests, then the whole sign-off at every corner):
+
+```
+make test
+```
+
+`.ci/run` installs what the tests need and runs `make test`. The last line of a sign-off run is
+its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.425 to 1.575 V |
+| inp | in | photodiode current, 0 to 20 uA flowing into the pin, with 2 pF |
+| inn | in | matched dummy capacitance and dark current |
+| outp, outn | out | differential output, +10 kOhm times the photocurrent, into 0.5 pF each |
+| clk | in | 50 MHz sequencer clock |
+| rst_n | in | asynchronous reset of the sequencer, active low |
+| enable | in | wakes the channel; synchronised in the sequencer |
+| trim[2:0] | in | bias code, about 7.9% of g_me a step; code 4 is typical |
+| ready | out | rises when the clamps open, and falls only with the synchronised enable |
+
+The sequencer takes a new trim code only while the channel is asleep, because the floating gates
+keep the charge of the code that they were reset at. A code set while the channel is awake
+takes effect at the next wake.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one hand-written SPICE subcircuit a block: `mudif_intcore`, `mudif_bias`, `mudif_drv`, `mudif_load`, and the parents `mudif_int1` to `mudif_int3`, `mudif_filter`, `mudif_top` |
+| `rtl/` | the sequencer, `mudif_seq.sv` |
+| `benches/` | ngspice decks and command benches, one a row, and the measurement code |
+| `tools/gmid/` | gm/ID sweeps and their tables (`make gmid`), from which the devices are sized |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | measurement tests, their inputs, and the planted faults |
+| `doc/` | the design review and the design notes |
