@@ -32,12 +32,12 @@ capacitors). No block is drawn yet, so nothing here is from an extracted layout.
 | Cutoff, trimmed (MHz) | 4.4 to 5.6 | 4.73 | 3.82 | 5.22 | missed at ss_cold |
 | Passband ripple (dB) | at most 1.0 | 0.72 | 0.81 | 0.64 | met |
 | Floating-gate droop over 100 us (mV) | at most 5 | under 0.001 | under 0.001 | under 0.001 | met |
-| CMRR, 16 mismatch samples, worst (dB) | at least 25 | 35.1 | | | met |
-| Supply current, dark (uA) | at most 530 | 495 | | | met |
-| Power-down current (uA) | at most 2 | 0.0005 | 0.00001 | 0.079 | met |
-| Input noise, 10 kHz to 5 MHz (nA rms) | at most 25 | 38.4 | 38.8 | 46.0 | missed |
+| CMRR, 16 mismatch samples at tt, worst (dB) | at least 25 | 35.1 | | | met |
+| Supply current at tt, dark (uA) | at most 530 | 495 | | | met |
+| Power-down current (uA) | at most 2 | 0.0005 | 0.0002 | 0.079 | met |
+| Input noise, 10 kHz to 5 MHz (nA rms) | at most 25 | 38.4 | 45.7 | 46.0 | missed |
 | 1 MHz over 20 MHz gain (dB) | at least 30 | 42.7 | 52.1 | 38.3 | met |
-| Worst loop phase margin (deg) | at least 60 | 61.8 | 70.3 | | see below |
+| Worst loop phase margin (deg) | at least 60 | 61.8 | 70.3 | 74.0 | met |
 | Bias start-up to 95% (ns) | at most 250 | 28.7 | 39.6 | 23.0 | met |
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
