@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each failure met while the channel was built is listed here with its cause and the fix that the
-netlists now carry. Figures come from ``signoff sim`` runs of the schematic at the typical corner
-unless a note says otherwise.
+netlists now carry. Figures come from ``signoff sim`` runs of the schematic at the typical corner,
+named by bench. Figures marked *bias alone* come from a transient of ``mudif_bias`` and
+``mudif_drv`` with lumped capacitors standing in for the gate loads (17 pF on ``vcm``), run in
+ngspice outside signoff at tt on the schematic; that deck is not kept.
 
 Pfet sources out of headroom
 ----------------------------
@@ -32,7 +34,7 @@ Bias core current from the hand estimate
 ----------------------------------------
 
 The first trim string was sized from the table difference of V_GS between the two core nfets
-(110 mV at 8 uA), and the core ran at 5.0 uA. The source of the four-finger device sits above
+(110 mV at 8 uA), and the core ran at 5.0 uA (bias alone). The source of the four-finger device sits above
 ground, and the devices are in moderate inversion, so the current falls faster than 1/R. The
 whole string was scaled to 0.73 and its first segment shortened once more after a second run.
 The core now carries 7.98 uA at code 4 (``startup`` bench, tt).
@@ -43,9 +45,9 @@ Boost branches running denser than the static replicas
 While ``fgrst`` is high each level replica has a boost branch at the same current density, so
 that the level does not move when the boost stops. Drawn as one multi-finger device, the boost
 nfet of ``vbp`` carried 7% more current per finger than the single static device, and the levels
-sat up to 15 mV low during reset. The nfet boost devices now repeat the static device as separate
+sat up to 15 mV low during reset (bias alone). The nfet boost devices now repeat the static device as separate
 instances, and the difference between the boosted and the settled level is under 1 mV for every
-level in the bias alone.
+level (bias alone).
 
 The pfet switch that joined the ``vbp`` boost diode to ``vbp`` had only about 0.5 V of overdrive
 and left the diode's drain well above ``vbp``. It is now an nfet_01v8_lvt switch.
@@ -56,7 +58,7 @@ vcm buffer overshoot in reset
 The first ``vcm`` buffer was a pfet-input amplifier driving an nfet common-source stage, with a
 class-A pull-up boosted in reset and a 1.8 pF dominant-pole capacitor. The clamped nodes, about
 18 pF, start from ground at wake. The amplifier output slewed at its 4 uA tail current, so ``vcm``
-overshot to about 0.9 V and had not returned when ``fgrst`` fell. The buffer now has:
+overshot to about 0.9 V and had not returned when ``fgrst`` fell (bias alone). The buffer now has:
 
 - a pre-charge follower whose gate sits one replica V_GS above ``vref``, so the nodes are charged
   fast and the follower fades out as ``vcm`` arrives;

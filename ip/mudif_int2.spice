@@ -3,7 +3,7 @@
 xcore vdd vss p n ap an bp bn vss vss vbp vdd vfgi vfgo vfgm vcm fgrst fgrstb clamp clampb mudif_intcore
 
 * integrating capacitors, tau2 = 40.8 ns with the core's own 1.6 pF
-xcip p vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-xcin n vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+xcip p vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 0.90 pF integrating capacitor
+xcin n vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 0.90 pF integrating capacitor
 * bottom plates on vss, top plates on the nodes
 .ends mudif_int2
