@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["ip/mudif_int1.spice", "ip/mudif_int2.spice", "ip/mudif_int3.spice",
            "ip/mudif_filter.spice", "ip/mudif_top.spice"]
-GATES = ["fgip", "fgin", "fgop", "fgon", "fgmp", "fgmn"]
+GATES = ["fgip", "fgin", "fgop", "fgon", "fgm"]
 HOLDER_HENRY = "1e12"
 
 

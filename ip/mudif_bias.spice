@@ -7,23 +7,23 @@
 * xna out of triode at ss and -20 C.
 xpa pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
 xpb vn pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
-xnb vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, the output floating-gate density
-xna1 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4 copies of xnb
-xna2 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4 copies of xnb
-xna3 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4 copies of xnb
-xna4 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4 copies of xnb
+xnb vn vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA, the output floating-gate density
+xna1 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
+xna2 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
+xna3 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
+xna4 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
 
 * trim string, tap k gives R4 * 1.079^(4 - k)
 * The first segment carries most of R, so the contact heads of the short ones matter
 * little. Each segment is 325 Ohm/um plus 380 Ohm of heads at w = 1 um.
-xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=22.2 $ 7.6 kOhm, most of R
-xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=0.76 $ one 7.9% trim step
-xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=0.92 $ one 7.9% trim step
-xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=1.1 $ one 7.9% trim step
-xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=1.28 $ one 7.9% trim step
-xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=1.46 $ one 7.9% trim step
-xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=1.66 $ one 7.9% trim step
-xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=1.91 $ one 7.9% trim step
+xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=33.3 $ 7.6 kOhm, most of R
+xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=1.14 $ one 7.9% trim step
+xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=1.38 $ one 7.9% trim step
+xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=1.65 $ one 7.9% trim step
+xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=1.92 $ one 7.9% trim step
+xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=2.19 $ one 7.9% trim step
+xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=2.49 $ one 7.9% trim step
+xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=2.865 $ one 7.9% trim step
 
 * trim complements
 xi0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
@@ -64,8 +64,8 @@ xoffp pcore en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58
 xoffn vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vn to ground asleep
 
 * vbp distribution, 8 units (16 uA)
-xnd1 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each
-xnd2 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each
+xnd1 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each
+xnd2 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each
 xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight 2 uA units
 xoffb vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls vbp to vdd asleep
 
@@ -81,51 +81,51 @@ xgpp gbp fgrstb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 xgpo gbp fgrst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
 * vbp boost, 40 units more
-xndb1 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb2 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb3 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb4 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb5 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb6 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb7 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb8 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb9 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
-xndb10 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnb, 8 uA each in reset
+xndb1 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb2 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb3 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb4 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb5 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb6 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb7 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb8 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb9 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb10 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
 xpdb dbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 units, matches ten xndb
 xsdb dbp fgrst vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost diode while fgrst is high
 
 * vfgi replica, input pair density 0.6 uA/um (tools/gmid nfet_01v8 L=2, gm/ID 16)
-xsi vfgi vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 uA, three units
-xri vfgi vfgi vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the input pair at half its current
-xsib bi gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 uA boost, eight times xsi
-xrib bi vfgi vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ eight times xri
+xsi vfgi vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 uA, three units
+xri vfgi vfgi vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the input pair at half its current
+xsib bi gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 48 uA boost, eight times xsi
+xrib bi vfgi vss vss sky130_fd_pr__nfet_01v8 w=48 l=1.5 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ eight times xri
 xwib bi fgrst vfgi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost replica while fgrst is high
 xlib vfgi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
 * vfgo replica, output floating-gate density 2 uA/um (gm/ID 10)
 xso vfgo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, four units
-xro vfgo vfgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the output device at its current
+xro vfgo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ the output device at its current
 xsob bo gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 uA boost, six times xso
-xrob1 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xro
-xrob2 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xro
-xrob3 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xro
-xrob4 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xro
-xrob5 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xro
-xrob6 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xro
+xrob1 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
+xrob2 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
+xrob3 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
+xrob4 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
+xrob5 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
+xrob6 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
 xwob bo fgrst vfgo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost replica while fgrst is high
 xlob vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
 * vfgm replica, CMFF density 5.8 uA/um (gm/ID 5.9)
 * vfgm is near 0.9 V, so the boost switch is a transmission gate
 xsm vfgm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, four units
-xrm vfgm vfgm vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32 $ the CMFF device at its current
+xrm vfgm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ the CMFF device at its current
 xsmb bm gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 uA boost, six times xsm
-xrmb1 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32 $ copy of xrm
-xrmb2 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32 $ copy of xrm
-xrmb3 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32 $ copy of xrm
-xrmb4 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32 $ copy of xrm
-xrmb5 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32 $ copy of xrm
-xrmb6 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=2 ad=0.4 as=0.4 pd=3.32 ps=3.32 $ copy of xrm
+xrmb1 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
+xrmb2 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
+xrmb3 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
+xrmb4 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
+xrmb5 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
+xrmb6 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
 xwmbn bm fgrst vfgm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet half of the boost switch
 xwmbp bm fgrstb vfgm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half of the boost switch
 xlmb vfgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
