@@ -4,7 +4,7 @@ MUDIF floating-gate hold, one integrator with its bias
 
 vdd vdd 0 {vdd}
 xdrv vdd 0 bias_en_in fg_rst_in clamp_in trim0_in trim1_in trim2_in en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 mudif_drv
-xbias vdd 0 en enb fgrst fgrstb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcm mudif_bias
+xbias vdd 0 en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcm mudif_bias
 * pairs A and B both terminate on the own node, so the integrator is lossy and holds a DC point
 xint vdd 0 p n p n p n vbp vfgi vfgo vfgm vcm fgrst fgrstb clamp clampb mudif_int1
 

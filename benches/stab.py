@@ -50,7 +50,7 @@ def channel(awake, broken, reset=False):
     lines = [
         "vdd vdd 0 {vdd}",
         "xdrv vdd 0 bias_en_in fg_rst_in clamp_in trim0_in trim1_in trim2_in en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 mudif_drv",
-        f"xbias vdd 0 en enb fgrst fgrstb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm {'vcmsense' if broken else 'vcm'} mudif_bias",
+        f"xbias vdd 0 en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm {'vcmsense' if broken else 'vcm'} mudif_bias",
         f"xint1 vdd 0 inp inn n2 p2 {b1p} {b1n} {levels} mudif_int1",
         f"xint2 vdd 0 p2 n2 {a2p} {a2n} {b2p} {b2n} {levels} mudif_int2",
         f"xint3 vdd 0 p3 n3 p2 n2 {b3p} {b3n} outn outp {levels} mudif_int3",

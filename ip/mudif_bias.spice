@@ -1,12 +1,12 @@
 * MUDIF bias, trim and levels
-.subckt mudif_bias vdd vss en enb fgrst fgrstb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcmsense
+.subckt mudif_bias vdd vss en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcmsense
 
 * constant-gm core
 * xnb sits at the density of the output floating gates (tools/gmid nfet_01v8 L=2, 2 uA/um,
 * gm/ID 10), so their gm follows 1/R. The core pfets run at half the unit density to keep
 * xna out of triode at ss and -20 C.
-xpa pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
-xpb vn pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
+xpa pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
+xpb vn pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
 xnb vn vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA, the output floating-gate density
 xna1 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
 xna2 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
@@ -63,22 +63,29 @@ xsuk pcore su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xoffp pcore en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pcore to vdd asleep
 xoffn vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vn to ground asleep
 
+* distribution diode
+* Every copy hangs on vnd, not on the core, so the core's own loop carries only xnb and
+* settles within the reset window.
+xpc vnd pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 16 uA, twice xpb
+xnbd1 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb
+xnbd2 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb
+xoffnd vnd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vnd to ground asleep
+
 * vbp distribution, 8 units (16 uA)
-xnd1 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each
-xnd2 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each
+xnd1 vbp vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each
+xnd2 vbp vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each
 xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight 2 uA units
 xoffb vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls vbp to vdd asleep
 
-* boost gates, on while fgrst is high
-* Each boost branch adds a diode and its source at the same density as the static one,
-* so the level does not move when the boost stops. The nfet boost devices repeat the
-* static one, because a multi-finger device of narrow fingers runs up to 7% denser.
-xgnn gbn fgrst vn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet half of the boost gate switch
-xgnp gbn fgrstb vn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet half of the boost gate switch
-xgno gbn fgrstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the vbp boost sink off
-xgpn gbp fgrst vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet half of the boost gate switch
-xgpp gbp fgrstb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet half of the boost gate switch
-xgpo gbp fgrst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
+* reset boosts, on until clamp falls
+* The boosts stay on for one cycle after fgrst falls, so the levels are still held when
+* the gates are sampled, and stop only once every gate is isolated.
+xgnn gbn clamp vnd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet half of the boost gate switch
+xgnp gbn clampb vnd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet half of the boost gate switch
+xgno gbn clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the boost sinks off
+xgpn gbp clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet half of the boost gate switch
+xgpp gbp clampb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet half of the boost gate switch
+xgpo gbp clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
 * vbp boost, 40 units more
 xndb1 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
@@ -92,43 +99,170 @@ xndb8 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 
 xndb9 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
 xndb10 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
 xpdb dbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 units, matches ten xndb
-xsdb dbp fgrst vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost diode while fgrst is high
+xsdb dbp clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost diode in reset
 
-* vfgi replica, input pair density 0.6 uA/um (tools/gmid nfet_01v8 L=2, gm/ID 16)
-xsi vfgi vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 uA, three units
-xri vfgi vfgi vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the input pair at half its current
-xsib bi gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 48 uA boost, eight times xsi
-xrib bi vfgi vss vss sky130_fd_pr__nfet_01v8 w=48 l=1.5 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ eight times xri
-xwib bi fgrst vfgi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost replica while fgrst is high
-xlib vfgi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
+* replica bias, 1 uA/um at L = 2 um
+* The replicas and their boosts take their current from vbr, whose pfets keep V_SD down to
+* about 0.25 V, because vfgm reaches 1.05 V at ss and -20 C and a vbp source would enter triode.
+xnr1 vbr vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA
+xnr2 vbr vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA
+xpr vbr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA at 1 uA/um
+xoffr vbr en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls vbr to vdd asleep
+* vbr boost, 80 uA more
+xnrb1 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb2 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb3 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb4 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb5 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb6 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb7 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb8 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb9 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb10 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xprb rbd vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 units, matches ten xnrb
+xsrb rbd clamp vbr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost diode in reset
+* gated replica bias for the boost sources
+xgrn gbr clamp vbr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half of the boost gate switch
+xgrp gbr clampb vbr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the boost gate switch
+xgro gbr clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
-* vfgo replica, output floating-gate density 2 uA/um (gm/ID 10)
-xso vfgo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, four units
-xro vfgo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ the output device at its current
-xsob bo gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 uA boost, six times xso
-xrob1 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
-xrob2 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
-xrob3 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
-xrob4 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
-xrob5 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
-xrob6 bo vfgo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xro
-xwob bo fgrst vfgo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost replica while fgrst is high
-xlob vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
+* vfgi replica, half an input device at half its current, eight boosts for 3.5 pF of gates
+xsi vfgi vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+xri vfgi vfgi if0 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the replica
+xfi0 if0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
+xsib1 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xrib1 vfgi vfgi if1 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
+xfi1 if1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsib2 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xrib2 vfgi vfgi if2 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
+xfi2 if2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsib3 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xrib3 vfgi vfgi if3 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
+xfi3 if3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsib4 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xrib4 vfgi vfgi if4 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
+xfi4 if4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsib5 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xrib5 vfgi vfgi if5 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
+xfi5 if5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsib6 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xrib6 vfgi vfgi if6 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
+xfi6 if6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsib7 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xrib7 vfgi vfgi if7 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
+xfi7 if7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsib8 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xrib8 vfgi vfgi if8 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
+xfi8 if8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xli vfgi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
-* vfgm replica, CMFF density 5.8 uA/um (gm/ID 5.9)
-* vfgm is near 0.9 V, so the boost switch is a transmission gate
-xsm vfgm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, four units
-xrm vfgm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ the CMFF device at its current
-xsmb bm gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 uA boost, six times xsm
-xrmb1 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
-xrmb2 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
-xrmb3 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
-xrmb4 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
-xrmb5 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
-xrmb6 bm vfgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy of xrm
-xwmbn bm fgrst vfgm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet half of the boost switch
-xwmbp bm fgrstb vfgm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half of the boost switch
-xlmb vfgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
+* vfgo replica, an output device at its current, twelve boosts for 11 pF of gates
+xso vfgo vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
+xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ the replica
+xfo0 of0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
+xsob1 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob1 vfgo vfgo of1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo1 of1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob2 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob2 vfgo vfgo of2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo2 of2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob3 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob3 vfgo vfgo of3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo3 of3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob4 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob4 vfgo vfgo of4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo4 of4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob5 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob5 vfgo vfgo of5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo5 of5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob6 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob6 vfgo vfgo of6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo6 of6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob7 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob7 vfgo vfgo of7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo7 of7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob8 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob8 vfgo vfgo of8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo8 of8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob9 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob9 vfgo vfgo of9 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo9 of9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob10 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob10 vfgo vfgo of10 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo10 of10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob11 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob11 vfgo vfgo of11 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo11 of11 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob12 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob12 vfgo vfgo of12 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xfo12 of12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xlo vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
+
+* vfgm replica, a CMFF device at its current, twenty boosts for 10 pF of gates
+xsm vfgm vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
+xrm vfgm vfgm mf0 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ the replica
+xfm0 mf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
+xsmb1 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb1 vfgm vfgm mf1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm1 mf1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb2 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb2 vfgm vfgm mf2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm2 mf2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb3 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb3 vfgm vfgm mf3 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm3 mf3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb4 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb4 vfgm vfgm mf4 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm4 mf4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb5 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb5 vfgm vfgm mf5 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm5 mf5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb6 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb6 vfgm vfgm mf6 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm6 mf6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb7 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb7 vfgm vfgm mf7 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm7 mf7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb8 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb8 vfgm vfgm mf8 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm8 mf8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb9 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb9 vfgm vfgm mf9 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm9 mf9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb10 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb10 vfgm vfgm mf10 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm10 mf10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb11 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb11 vfgm vfgm mf11 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm11 mf11 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb12 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb12 vfgm vfgm mf12 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm12 mf12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb13 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb13 vfgm vfgm mf13 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm13 mf13 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb14 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb14 vfgm vfgm mf14 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm14 mf14 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb15 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb15 vfgm vfgm mf15 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm15 mf15 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb16 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb16 vfgm vfgm mf16 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm16 mf16 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb17 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb17 vfgm vfgm mf17 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm17 mf17 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb18 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb18 vfgm vfgm mf18 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm18 mf18 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb19 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb19 vfgm vfgm mf19 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm19 mf19 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb20 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb20 vfgm vfgm mf20 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xfm20 mf20 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xlm vfgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
 * vcm reference, 0.4 vdd
 xvt vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider switch, under 1% of a unit
@@ -169,7 +303,7 @@ xoffc vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * into the divider.
 xfp gf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA, one unit
 xfd gf gf vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the follower at its fade-out current
-xfs vref vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the 2 uA of xfd
+xfs vref vnd vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=3 ad=0.18 as=0.18 pd=2.0 ps=2.0 $ returns the 2 uA of xfd
 xff vdd gf vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xfd, 4 uA at vcm = vref
 xfo gf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the follower off asleep
 
@@ -179,9 +313,12 @@ xcd vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 * wire loads, estimated
 cwpcore pcore vss 10f
 cwvn vn vss 20f
+cwvnd vnd vss 20f
 cwrs rs vss 10f
 cwgbn gbn vss 10f
 cwgbp gbp vss 30f
+cwgbr gbr vss 30f
+cwvbr vbr vss 20f
 cwvcmi vcm vss 20f
 * MIM bottom plate of xcc on cz, 15% of 0.5 pF
 cbpcz cz vss 80f

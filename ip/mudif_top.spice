@@ -1,7 +1,7 @@
 * MUDIF channel
 .subckt mudif_top vdd vss inp inn outp outn bias_en_in fg_rst_in clamp_in trim0_in trim1_in trim2_in
 xdrv vdd vss bias_en_in fg_rst_in clamp_in trim0_in trim1_in trim2_in en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 mudif_drv
-xbias vdd vss en enb fgrst fgrstb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcm mudif_bias
+xbias vdd vss en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcm mudif_bias
 xfilter vdd vss inp inn outp outn vbp vfgi vfgo vfgm vcm fgrst fgrstb clamp clampb mudif_filter
 xload vdd vss en enb outp outn vocm mudif_load
 
