@@ -72,14 +72,16 @@ xnbd2 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 
 xoffnd vnd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vnd to ground asleep
 
 * vbp distribution, 8 units (16 uA)
-xnd1 vbp vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each
-xnd2 vbp vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each
-xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight 2 uA units
+xnd vbp vnd ndf0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA
+xfnd0 ndf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
+xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four 2 uA units
 xoffb vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls vbp to vdd asleep
 
 * reset boosts, on until clamp falls
 * The boosts stay on for one cycle after fgrst falls, so the levels are still held when
-* the gates are sampled, and stop only once every gate is isolated.
+* the gates are sampled, and stop only once every gate is isolated. Each boost copy sits on
+* vnd with its own foot switch, and every static copy has a twin foot, so the densities
+* match with the boosts on or off.
 xgnn gbn clamp vnd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet half of the boost gate switch
 xgnp gbn clampb vnd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet half of the boost gate switch
 xgno gbn clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the boost sinks off
@@ -88,37 +90,57 @@ xgpp gbp clampb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 xgpo gbp clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
 * vbp boost, 40 units more
-xndb1 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb2 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb3 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb4 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb5 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb6 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb7 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb8 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb9 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xndb10 vbp gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xndb1 vbp vnd ndf1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb1 ndf1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb2 vbp vnd ndf2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb2 ndf2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb3 vbp vnd ndf3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb3 ndf3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb4 vbp vnd ndf4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb4 ndf4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb5 vbp vnd ndf5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb5 ndf5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb6 vbp vnd ndf6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb6 ndf6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb7 vbp vnd ndf7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb7 ndf7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb8 vbp vnd ndf8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb8 ndf8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb9 vbp vnd ndf9 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb9 ndf9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xndb10 vbp vnd ndf10 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfndb10 ndf10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xpdb dbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 units, matches ten xndb
 xsdb dbp clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost diode in reset
 
 * replica bias, 1 uA/um at L = 2 um
 * The replicas and their boosts take their current from vbr, whose pfets keep V_SD down to
 * about 0.25 V, because vfgm reaches 1.05 V at ss and -20 C and a vbp source would enter triode.
-xnr1 vbr vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA
-xnr2 vbr vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA
-xpr vbr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA at 1 uA/um
+xnr vbr vnd nrf0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA
+xfnr0 nrf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
+xpr vbr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA at 1 uA/um
 xoffr vbr en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls vbr to vdd asleep
 * vbr boost, 80 uA more
-xnrb1 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb2 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb3 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb4 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb5 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb6 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb7 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb8 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb9 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
-xnrb10 rbd gbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA each in reset
+xnrb1 rbd vnd nrf1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb1 nrf1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb2 rbd vnd nrf2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb2 nrf2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb3 rbd vnd nrf3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb3 nrf3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb4 rbd vnd nrf4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb4 nrf4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb5 rbd vnd nrf5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb5 nrf5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb6 rbd vnd nrf6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb6 nrf6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb7 rbd vnd nrf7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb7 nrf7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb8 rbd vnd nrf8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb8 nrf8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb9 rbd vnd nrf9 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb9 nrf9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xnrb10 rbd vnd nrf10 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xfnrb10 nrf10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xprb rbd vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 units, matches ten xnrb
 xsrb rbd clamp vbr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost diode in reset
 * gated replica bias for the boost sources
