@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mudif.toml
 JOBS ?= 8
 
-.PHONY: all rtl gmid pytest signoff test typical clean
+.PHONY: all rtl gmid pytest signoff test typical trim-table crossings clean
 
 all: rtl
 
@@ -35,6 +35,14 @@ typical: rtl
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt
 	$(SIGNOFF) sim $(CONFIG) cutoff --corner tt
+
+# Record the untrimmed spread and the drift at a fixed code (doc/trim_table.rst)
+trim-table: rtl
+	$(PYTHON) tools/trim/table.py
+
+# Run each block's shortest bench at the crossings (doc/crossings.rst)
+crossings: rtl
+	$(PYTHON) tools/crossings/run.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# Crossing runs
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import simruns  # noqa: E402
+
+OUTPUT = simruns.ROOT / "doc" / "crossings.rst"
+
+# (corner, what it stands for)
+CROSSINGS = [
+    ("ff_hot_lowvdd", "ff, 85 C, 1.425 V, passives low"),
+    ("ss_cold_passives_low", "ss, -20 C, 1.425 V, passives low"),
+    ("ff_hot_passives_high", "ff, 85 C, 1.575 V, passives high"),
+    ("sf", "sf, 27 C, 1.5 V"),
+    ("fs", "fs, 27 C, 1.5 V"),
+    ("tt_code0", "tt, 27 C, 1.5 V, code 0 forced, 20 uA"),
+    ("tt_code7", "tt, 27 C, 1.5 V, code 7 forced, 20 uA"),
+]
+
+# shortest bench of each block: bias, drivers and sequencer, core, filter, load
+BENCHES = ["startup", "wake", "hold", "cutoff", "stab", "supply"]
+
+# figures worth a column besides the rows
+SHOWN = {
+    "wake": ["code", "settle_us", "gate_error_input_mv", "gate_error_output_mv", "gate_error_cmff_mv",
+             "vcm_error_mv", "least_copy_ua", "vds_margin_mv", "output_mv"],
+    "cutoff": ["code", "f3db_mhz", "ripple_db", "untrimmed_mhz"],
+    "stab": ["code", "pm_deg", "vcm_load_step_mv"],
+    "hold": ["code", "droop_mv", "node_drift_mv"],
+    "startup": ["t_ns"],
+    "supply": ["idd_ua", "ipd_ua"],
+}
+
+
+def run_crossing(crossing):
+    corner, _ = crossing
+    return crossing, simruns.sim(BENCHES, corner, f"build/crossings/{corner}", jobs=3)
+
+
+def main():
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        results = list(pool.map(run_crossing, CROSSINGS))
+
+    lines = [
+        "..",
+        "   Made by tools/crossings/run.py (make crossings); do not edit by hand.",
+        "",
+        "Crossings",
+        "=========",
+        "",
+        "Each block's shortest bench was run once at each crossing below with",
+        f"``signoff sim tools/corners.toml {' '.join(BENCHES)} --corner NAME``, on the netlists that",
+        "signoff/mudif.toml lists. The verdicts are signoff's own lines against the specification's",
+        "limits, misses included. A row that the locked corners hold at tt alone reports a miss at a",
+        "crossing that is not a failure of the design (supply_current, function_typical).",
+        "",
+    ]
+    for (corner, meaning), (figures, rows, failures) in results:
+        lines += [meaning, "-" * len(meaning), "", f"Corner ``{corner}``.", ""]
+        for bench in BENCHES:
+            found = [values for (name, where), values in figures.items() if name == bench]
+            if not found:
+                lines.append(f"- {bench}: no figures")
+                continue
+            shown = ", ".join(f"{key} {found[0][key]:.4g}" for key in SHOWN[bench] if key in found[0])
+            lines.append(f"- {bench}: {shown}")
+        for (name, where), body in failures:
+            lines.append(f"- {name} failed: {body}")
+        lines += ["", "Rows:", ""]
+        lines += [f"- {row}: {verdict}, {detail}" for row, verdict, detail in rows]
+        lines.append("")
+    OUTPUT.write_text("\n".join(lines))
+    print(f"wrote {OUTPUT.relative_to(simruns.ROOT)}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
