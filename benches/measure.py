@@ -1,4 +1,4 @@
-"""MUDIF bench measurements."""
+"""MUDIF bench measurements"""
 
 import math
 
@@ -164,6 +164,57 @@ def crossing_time(t, y, level, rising=True):
     k = hits[0]
     fraction = (level - y[k]) / (y[k + 1] - y[k])
     return float(t[k] + fraction * (t[k + 1] - t[k]))
+
+
+def value_at(t, y, when):
+    """Return y at time when, interpolated linearly; a time outside the record raises MeasureError."""
+    t, y = _record(t, y, "value")
+    y = _real(y, "value")
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"time {when:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    return float(np.interp(when, t, y))
+
+
+def window(t, y, start, stop):
+    """Return the samples of y from start to stop, with both ends interpolated.
+
+    A window that is empty or not inside the record raises MeasureError.
+    """
+    t, y = _record(t, y, "window")
+    y = _real(y, "window")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} is not inside the record {t[0]:g} to {t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    return np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+
+
+def span(t, y, start, stop):
+    """Return max minus min of y over the window from start to stop."""
+    return float(np.ptp(window(t, y, start, stop)))
+
+
+def deviation(t, y, start, stop, reference):
+    """Return the largest |y - reference| over the window from start to stop."""
+    return float(np.max(np.abs(window(t, y, start, stop) - reference)))
+
+
+def integral(t, y, start, stop):
+    """Return the integral of y over time from start to stop, by trapezoids with both ends
+    interpolated."""
+    values = window(t, y, start, stop)
+    t = np.asarray(t, dtype=float)
+    times = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def falling_edge(t, y):
+    """Return the time of the first fall of a logic signal through the middle of its swing."""
+    t, y = _record(t, y, "edge")
+    y = _real(y, "edge")
+    swing = float(np.ptp(y))
+    if swing <= 0:
+        raise MeasureError("edge: the signal never moves")
+    return crossing_time(t, y, float(np.min(y)) + 0.5 * swing, rising=False)
 
 
 def settling_time(t, y, t_start, tolerance=0.01):

@@ -1,31 +1,74 @@
-"""Small-signal runs of the channel from a settled reset sequence.
+"""MUDIF channel runs"""
 
-ngspice cannot linearise around a transient state, and a floating gate has no DC path. So the
-transient deck runs the reset sequence first, and the small-signal deck then holds every floating
-gate at its settled value through a 1e12 H inductor from a DC source. ngspice stops with a time
-step too small when such an inductor sits in a transient, so the two decks are separate runs.
-"""
-
+import argparse
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["ip/mudif_int1.spice", "ip/mudif_int2.spice", "ip/mudif_int3.spice",
            "ip/mudif_filter.spice", "ip/mudif_top.spice"]
+CHANNEL_CELLS = ["mudif_bias", "mudif_drv", "mudif_intcore", "mudif_load"]
 GATES = ["fgip", "fgin", "fgop", "fgon", "fgm"]
+INTEGRATORS = ["xint1", "xint2", "xint3"]
 HOLDER_HENRY = "1e12"
+
+# Cells taken from ip/ as plain files, for a configuration that lists only some of them
+_plain_cells = []
 
 
 class RunError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Conditions:
+    """Temperature and supply of a run; None keeps the corner's own."""
+    temp: float = None
+    vdd: float = None
+
+    def lines(self):
+        lines = []
+        if self.temp is not None:
+            lines.append(f".temp {self.temp:g}")
+        if self.vdd is not None:
+            lines.append(f".param vdd={self.vdd:g}")
+        return "\n".join(lines)
+
+    def describe(self):
+        temp = "the corner's temperature" if self.temp is None else f"{self.temp:g} C"
+        vdd = "the corner's supply" if self.vdd is None else f"{self.vdd:g} V"
+        return f"{temp}, {vdd}"
+
+
+CORNER = Conditions()
+
+
+def configure(argv, description):
+    """Read the options that every channel bench takes."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--plain", default="",
+                        help="cells to include from ip/ as plain files, comma-separated")
+    options = parser.parse_args(argv)
+    use_plain_cells([cell for cell in options.plain.split(",") if cell])
+    return options
+
+
+def use_plain_cells(cells):
+    unknown = [cell for cell in cells if cell not in CHANNEL_CELLS]
+    if unknown:
+        raise RunError(f"no channel cell {', '.join(unknown)} to include as a plain file")
+    _plain_cells[:] = cells
+
+
 def channel_gates(top="xdut"):
     """The hierarchical names of every floating gate in the channel."""
-    return [f"{top}.xfilter.xint{index}.xcore.{gate}" for index in (1, 2, 3) for gate in GATES]
+    return [f"{top}.xfilter.{integrator}.xcore.{gate}" for integrator in INTEGRATORS for gate in GATES]
 
 
 def environment():
@@ -36,12 +79,38 @@ def environment():
         raise RunError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def preamble(overrides=""):
-    header, netlist, _ = environment()
-    lines = [f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
-    if overrides:
-        lines.append(overrides)
+def library_files():
+    """The netlist and every file whose cells the decks include, in include order."""
+    _, netlist_path, _ = environment()
+    return [netlist_path] + [ROOT / "ip" / f"{cell}.spice" for cell in _plain_cells] + [ROOT / parent for parent in PARENTS]
+
+
+def library():
+    """Every subcircuit that the decks see, each defined exactly once."""
+    parts = []
+    for path in library_files():
+        try:
+            parts.append(netlist.parse(path.read_text()))
+        except OSError as error:
+            raise RunError(f"{path}: {error}") from None
+        except netlist.NetlistError as error:
+            raise RunError(f"{path.name}: {error}") from None
+    try:
+        cells = netlist.merge(*parts)
+    except netlist.NetlistError as error:
+        raise RunError(f"{error} (a cell in the netlist must not be given with --plain)") from None
+    missing = [cell for cell in CHANNEL_CELLS if cell not in cells]
+    if missing:
+        raise RunError(f"no subcircuit {', '.join(missing)} in the netlist: list it in cell or give it with --plain")
+    return cells
+
+
+def preamble(conditions=CORNER):
+    header, _, _ = environment()
+    library()
+    lines = [f'.include "{header}"'] + [f'.include "{path}"' for path in library_files()]
+    if conditions.lines():
+        lines.append(conditions.lines())
     return "\n".join(lines)
 
 
@@ -50,24 +119,39 @@ def run(name, body):
     _, _, folder = environment()
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{body}\n.end\n")
-    print(f"running {deck.name}", file=sys.stderr)
+    print(f"running {deck.name}", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|no such vector|failed!", line)]
+           if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|no such vector|failed!"
+                        r"|no such device", line)]
     if done.returncode != 0 or bad:
         raise RunError(f"{deck.name} failed: {(bad or [f'exit {done.returncode}'])[0].strip()}")
     return log
 
 
-def settle_gates(name, circuit, gates, stop="3u", step="1n"):
+def printed(log, names, source):
+    """Each value that a deck printed as NAME = VALUE, exactly once for every name."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise RunError(f"{source}: {len(found)} values printed for {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise RunError(f"{source}: {name} = {found[0]} is not a number") from None
+    return values
+
+
+def settle_gates(name, circuit, gates, conditions=CORNER, stop="3u", step="1n"):
     """Run the reset sequence and return the settled voltage of each gate, by name.
 
     The run also leaves every node's settled voltage in NAME.ic, for nodesets().
     """
     prints = "\n".join(f"print v({gate})[length(v({gate}))-1]" for gate in gates)
-    body = f"""{preamble()}
+    body = f"""{preamble(conditions)}
 {circuit}
 .control
 set num_threads=1
@@ -77,13 +161,8 @@ wrnodev {name}.ic
 {prints}
 .endc"""
     log = run(name, body)
-    found = {}
-    for gate in gates:
-        match = re.search(rf"(?m)^v\({re.escape(gate)}\)\[length\(v\({re.escape(gate)}\)\)-1\]\s*=\s*(\S+)", log)
-        if not match:
-            raise RunError(f"{name}: no settled value printed for {gate}")
-        found[gate] = float(match[1])
-    return found
+    values = printed(log, [f"v({gate})[length(v({gate}))-1]" for gate in gates], name)
+    return {gate: values[f"v({gate})[length(v({gate}))-1]"] for gate in gates}
 
 
 def nodesets(name):
@@ -169,7 +248,63 @@ def channel(photo_ua, code, awake, ac=""):
     ])
 
 
-def held_channel(name, photo_ua, code, ac=""):
-    """Settle the channel through its reset sequence, then return the awake deck with holders."""
-    values = settle_gates(f"{name}_settle", channel(photo_ua, code, awake=False), channel_gates())
+def held_channel(name, photo_ua, code, conditions=CORNER, ac=""):
+    """Settle the channel through its reset sequence, then return the awake circuit with holders."""
+    values = settle_gates(f"{name}_settle", channel(photo_ua, code, awake=False), channel_gates(), conditions)
     return "\n".join([channel(photo_ua, code, awake=True, ac=ac), holders(values), nodesets(f"{name}_settle")])
+
+
+def held_run(name, photo_ua, code, analysis, conditions=CORNER, ac="ac 1", extra=""):
+    """Settle the channel and run the analysis on the held circuit, both at one set of conditions.
+
+    analysis is the control block's body after the operating point; the log is returned.
+    """
+    circuit = held_channel(name, photo_ua, code, conditions, ac)
+    body = f"""{preamble(conditions)}
+{circuit}
+{extra}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+{analysis}
+.endc"""
+    return run(name, body)
+
+
+def cosim_include():
+    """The sequencer's co-simulation subcircuit, with the project's root filled in."""
+    _, _, folder = environment()
+    compiled = ROOT / "build" / "rtl" / "mudif_seq.vvp"
+    if not compiled.is_file():
+        raise RunError(f"{compiled} is missing: run make rtl first")
+    text = (ROOT / "benches" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "seq_cosim.spice").write_text(text)
+    return f'.include "{folder / "seq_cosim.spice"}"'
+
+
+def sequenced_channel(code, sources, enable_at=500e-9):
+    """The whole channel woken by its co-simulated sequencer, with the trim pins at code.
+
+    sources holds the photodiode and dummy lines, whose inp and inn the channel takes.
+    """
+    bits = code_bits(code)
+    lines = [
+        cosim_include(),
+        "vdd vdd 0 {vdd}",
+        "xdut vdd 0 inp inn outp outn bias_en fg_rst clamp trim0 trim1 trim2 mudif_top",
+        "xseq vdd 0 clk rst_n enable trim_in2 trim_in1 trim_in0 bias_en fg_rst clamp ready trim2 trim1 trim0 seq_cosim",
+        sources,
+        outputs(),
+        "vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)",
+        "rclk clk_src clk 100",
+        "vrst rst_n_src 0 pwl(0 0 60n 0 60.2n {vdd})",
+        "rrst rst_n_src rst_n 100",
+        f"venable enable_src 0 pwl(0 0 {enable_at:g} 0 {enable_at + 1e-9:g} {{vdd}})",
+        "renable enable_src enable 100",
+    ]
+    for bit in (2, 1, 0):
+        lines.append(f"vtrim{bit} trim_in{bit}_src 0 {'{vdd}' if bits[bit] else '0'}")
+        lines.append(f"rtrim{bit} trim_in{bit}_src trim_in{bit} 100")
+    return "\n".join(lines)

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""MUDIF wake bench"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices  # noqa: E402
+import measure  # noqa: E402
+import netlist  # noqa: E402
+import smallsignal  # noqa: E402
+import trimsearch  # noqa: E402
+
+PHOTO_UA = 20
+ENABLE_AT = 500e-9
+STOP = 5e-6
+SETTLE_TOLERANCE = 0.01
+LEVEL_WINDOW = 100e-9
+EXCURSION_WINDOW = 200e-9
+LEVELS = {"fgi": "xdut.vfgi", "fgo": "xdut.vfgo", "fgm": "xdut.vfgm"}
+GATE_CLASSES = {"input": (["fgip", "fgin"], "fgi"), "output": (["fgop", "fgon"], "fgo"), "cmff": (["fgm"], "fgm")}
+COPIES = devices.CORE_ROLES["cmff_copies"]
+# the copies that the bench printed before it covered every copy
+NAMED_COPIES = {"copy_a1p": ("xint1", "xmcap"), "copy_a1n": ("xint1", "xmcan"),
+                "copy_b1p": ("xint1", "xmcbp"), "copy_b1n": ("xint1", "xmcbn"),
+                "copy_c3p": ("xint3", "xmcc1p"), "copy_c3n": ("xint3", "xmcc1n")}
+
+
+def gate_node(integrator, gate):
+    return f"xdut.xfilter.{integrator}.xcore.{gate}"
+
+
+def signals():
+    names = ["v(enable)", "output", "v(xdut.fgrst)", "v(ready)", "v(xdut.vcm)"]
+    names += [f"v({node})" for node in LEVELS.values()]
+    names += [f"v({gate_node(integrator, gate)})" for integrator in smallsignal.INTEGRATORS for gate in smallsignal.GATES]
+    return names
+
+
+def final_names(cells, top):
+    """The device quantities that the bench reads at the end of the run, by figure key."""
+    names = {}
+    for integrator in smallsignal.INTEGRATORS:
+        path = f"xdut.xfilter.{integrator}.xcore"
+        biased = devices.biased(cells, top, integrator)
+        for copy in COPIES:
+            if copy in biased:
+                names[("copy", integrator, copy)] = f"@{devices.device(cells, path, copy)}[id]"
+        for name in biased:
+            for quantity in ("vds", "vdsat"):
+                names[(quantity, integrator, name)] = f"@{devices.device(cells, path, name)}[{quantity}]"
+    return names
+
+
+def figures(columns, finals):
+    """Every figure of the wake run, from its record and its end-of-run device values.
+
+    finals maps ("copy", integrator, device) to a channel current in A, and ("vds" or "vdsat",
+    integrator, device) to volts, both polarity-corrected as ngspice reports them.
+    """
+    time = columns["time"]
+    output = columns["output"]
+    found = {}
+
+    # Settling from the enable edge
+    enable = columns["v(enable)"]
+    start = measure.crossing_time(time, enable, 0.5 * (enable.max() + enable.min()), rising=True)
+    found["settle_us"] = measure.settling_time(time, output, start, SETTLE_TOLERANCE) * 1e6
+
+    # Gates and levels at the fall of fgrst
+    fall = measure.falling_edge(time, columns["v(xdut.fgrst)"])
+    found["fgrst_fall"] = fall
+    for label, node in LEVELS.items():
+        level = columns[f"v({node})"]
+        at_fall = measure.value_at(time, level, fall)
+        found[f"{label}_fall"] = at_fall
+        found[f"{label}_end"] = float(level[-1])
+        found[f"level_error_{label}_mv"] = (at_fall - level[-1]) * 1e3
+        found[f"level_motion_{label}_mv"] = measure.span(time, level, fall - LEVEL_WINDOW, fall) * 1e3
+    for label, (gates, level_label) in GATE_CLASSES.items():
+        errors = [abs(measure.value_at(time, columns[f"v({gate_node(integrator, gate)})"], fall)
+                      - found[f"{level_label}_fall"])
+                  for integrator in smallsignal.INTEGRATORS for gate in gates]
+        found[f"gate_error_{label}_mv"] = measure.worst(errors, "max") * 1e3
+
+    # vcm before the fall against its final value
+    vcm = columns["v(xdut.vcm)"]
+    found["vcm_end"] = float(vcm[-1])
+    found["vcm_error_mv"] = measure.deviation(time, vcm, fall - LEVEL_WINDOW, fall, vcm[-1]) * 1e3
+    excursion = measure.window(time, vcm, fall - EXCURSION_WINDOW, fall)
+    found["vcm_high"] = float(excursion.max())
+    found["vcm_low"] = float(excursion.min())
+    found["vcm_excursion_mv"] = measure.deviation(time, vcm, fall - EXCURSION_WINDOW, fall, vcm[-1]) * 1e3
+
+    # CMFF copies and V_DS margins at the end
+    copies = {key: value for key, value in finals.items() if key[0] == "copy"}
+    for name, (integrator, copy) in NAMED_COPIES.items():
+        found[name] = finals[("copy", integrator, copy)]
+    found["least_copy_ua"] = measure.worst(copies, "min") * 1e6
+    margins = {key[1:]: finals[key] - finals[("vdsat",) + key[1:]] for key in finals if key[0] == "vds"}
+    found["vds_margin_mv"] = measure.worst(margins, "min") * 1e3
+    tightest = min(margins, key=margins.get)
+
+    # Output level and ready
+    found["output_end"] = float(output[-1])
+    found["output_mv"] = float(output[-1]) * 1e3
+    found["ready_rise"] = measure.crossing_time(time, columns["v(ready)"], 0.5 * columns["v(ready)"].max(), rising=True)
+    found["ready_us"] = (found["ready_rise"] - start) * 1e6
+    return found, tightest
+
+
+def main():
+    smallsignal.configure(sys.argv[1:], "Wake from sleep at the searched trim code, sequencer co-simulated.")
+    code = trimsearch.search("short")
+    cells = smallsignal.library()
+    channel = smallsignal.sequenced_channel(code, smallsignal.photodiode(PHOTO_UA), ENABLE_AT)
+    finals = final_names(cells, netlist.top_level(channel))
+
+    saves = " ".join(name for name in signals() if name != "output")
+    prints = "\n".join(f"print {name}" for name in finals.values())
+    body = f"""{smallsignal.preamble()}
+{channel}
+.control
+set num_threads=1
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) {saves}
+tran 1n {STOP:g} 0 2n
+let output = v(outp) - v(outn)
+wrdata wake.txt {' '.join(signals())}
+{prints}
+.endc"""
+    log = smallsignal.run("wake", body)
+    values = smallsignal.printed(log, list(finals.values()), "wake")
+    columns = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt"), ["time"] + signals())
+    found, tightest = figures(columns, {key: values[name] for key, name in finals.items()})
+    print(f"wake: the tightest V_DS margin is {tightest[1]} in {tightest[0]}", file=sys.stderr)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (smallsignal.RunError, measure.MeasureError, netlist.NetlistError) as error:
+        print(f"wake bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
