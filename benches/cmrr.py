@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CMRR bench: differential over common-to-differential transimpedance at 10 kHz, untrimmed."""
+"""MUDIF common-mode rejection bench"""
 
 import math
 import os
@@ -11,17 +11,37 @@ import smallsignal  # noqa: E402
 
 CODE = 4
 FREQUENCY = "10k"
+# The passband is flat at the sweep's start and the holders are open there, so the
+# transimpedance at 1 kHz stands for the DC one; at DC the holders would pin the gates.
+LOW_FREQUENCY = "1k"
+
+# The photodiode source carries half the differential current; these two feed inn
+INN_SOURCES = "idiff 0 inn dc 0 ac 0.5 180\nicommon 0 inn dc 0 ac 0"
+
+
+def figures(values):
+    """CMRR, transimpedances and the input-referred dark offset from the printed values."""
+    if values["common"] <= 0:
+        raise measure.MeasureError("the common-mode transimpedance is zero, so the run is not this circuit's")
+    if values["low_real"] <= 0:
+        raise measure.MeasureError(f"the differential transimpedance at {LOW_FREQUENCY}Hz is not positive")
+    return {
+        "adiff_kohm": values["differential"] / 1e3,
+        "acm_ohm": values["common"],
+        "cmrr_db": 20 * math.log10(values["differential"] / values["common"]),
+        "adc_kohm": values["low_real"] / 1e3,
+        "offset_mv": values["offset_volts"] * 1e3,
+        "offset_na": values["offset_volts"] / values["low_real"] * 1e9,
+    }
 
 
 def main():
-    circuit = smallsignal.held_channel("cmrr", 0, CODE, ac="ac 0.5")
-    body = f"""{smallsignal.preamble()}
-{circuit}
-idiff 0 inn dc 0 ac 0.5 180
-icommon 0 inn dc 0 ac 0
-.control
-set num_threads=1
-op
+    smallsignal.configure(sys.argv[1:], "Untrimmed CMRR and dark offset of one mismatch sample.")
+    log = smallsignal.held_run("cmrr", 0, CODE, f"""let offset_volts = v(outp) - v(outn)
+print offset_volts
+ac lin 1 {LOW_FREQUENCY} {LOW_FREQUENCY}
+let low_real = real(v(outp) - v(outn))
+print low_real
 ac lin 1 {FREQUENCY} {FREQUENCY}
 let differential = mag(v(outp) - v(outn))
 print differential
@@ -29,20 +49,10 @@ alter @idiff[acmag] = 0
 alter @icommon[acmag] = 0.5
 ac lin 1 {FREQUENCY} {FREQUENCY}
 let common = mag(v(outp) - v(outn)) / 0.5
-print common
-.endc"""
-    log = smallsignal.run("cmrr", body)
-    values = {}
-    for name in ("differential", "common"):
-        found = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith(f"{name} =")]
-        if len(found) != 1:
-            raise measure.MeasureError(f"the cmrr run printed {len(found)} values of {name}")
-        values[name] = float(found[0])
-    if values["common"] <= 0:
-        raise measure.MeasureError("the common-mode transimpedance is zero, so the run is not this circuit's")
-    print(f"adiff_kohm = {values['differential'] / 1e3:.4f}")
-    print(f"acm_ohm = {values['common']:.4f}")
-    print(f"cmrr_db = {20 * math.log10(values['differential'] / values['common']):.3f}")
+print common""", ac="ac 0.5", extra=INN_SOURCES)
+    values = smallsignal.printed(log, ["offset_volts", "low_real", "differential", "common"], "cmrr")
+    for name, value in figures(values).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -126,6 +126,54 @@ def read_wrdata(path, names):
     return result
 
 
+def read_raw(path):
+    """Return every vector of a real ngspice binary raw file, by name.
+
+    A missing file, a header without its counts, a complex plot, a short data block or a value
+    that is not finite raises MeasureError.
+    """
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary data block")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    counts = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            fields = line.split()
+            if len(fields) >= 2 and fields[0].isdigit():
+                names.append(fields[1])
+                continue
+            listing = False
+        key, _, value = line.partition(":")
+        if key in ("No. Variables", "No. Points"):
+            counts[key] = int(value)
+        elif key == "Flags" and "complex" in value:
+            raise MeasureError(f"{path}: a complex plot, not a real one")
+        elif key == "Variables":
+            listing = True
+    if set(counts) != {"No. Variables", "No. Points"} or len(names) != counts["No. Variables"]:
+        raise MeasureError(f"{path}: the header does not list its variables and points")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a vector name appears twice")
+    block = data[marker + len(b"Binary:\n"):]
+    expected = counts["No. Variables"] * counts["No. Points"] * 8
+    if len(block) != expected:
+        raise MeasureError(f"{path}: {len(block)} bytes of data where the header needs {expected}")
+    values = np.frombuffer(block, dtype="<f8").reshape(counts["No. Points"], counts["No. Variables"])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
 def worst(values, pick):
     """Return the worst of values: the least for pick "min", the largest for pick "max".
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stability bench: loop gain of the int1 and int3 termination loops and of the vcm buffer, and the net node conductance."""
+"""MUDIF stability bench"""
 
 import os
 import re
@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import smallsignal  # noqa: E402
+import trimsearch  # noqa: E402
 
-CODE = 4
 PHOTO_UA = 10
 CONDUCTANCE_HZ = 1e5
 LOOPS = {"int1": ("inp", "inn"), "int3": ("p3", "n3")}
@@ -37,7 +37,7 @@ def reset_controls():
     return "\n".join(lines)
 
 
-def channel(awake, broken, reset=False):
+def channel(code, awake, broken, reset=False):
     """The channel of mudif_top, wired here so that the returns can be cut."""
     def drain(name, side, node):
         return f"{name}{side}" if broken else node
@@ -56,7 +56,7 @@ def channel(awake, broken, reset=False):
         f"xint3 vdd 0 p3 n3 p2 n2 {b3p} {b3n} outn outp {levels} mudif_int3",
         "xload vdd 0 en enb outp outn vocm mudif_load",
         smallsignal.photodiode(PHOTO_UA), smallsignal.outputs(),
-        reset_controls() if reset else smallsignal.controls(awake), smallsignal.trims(CODE),
+        reset_controls() if reset else smallsignal.controls(awake), smallsignal.trims(code),
     ]
     if broken:
         lines.append(vcm_break())
@@ -72,8 +72,10 @@ def channel(awake, broken, reset=False):
 
 
 def main():
+    smallsignal.configure(sys.argv[1:], "Loop gains of the integrators and the vcm buffer at the searched trim code.")
+    code = trimsearch.search("short")
     gates = [f"xint{index}.xcore.{gate}" for index in (1, 2, 3) for gate in smallsignal.GATES]
-    values = smallsignal.settle_gates("stab_settle", channel(False, False), gates)
+    values = smallsignal.settle_gates("stab_settle", channel(code, False, False), gates)
     runs = []
     for loop in LOOPS:
         pside, nside = {"int1": ("b1p", "b1n"), "int3": ("b3p", "b3n")}[loop]
@@ -87,7 +89,7 @@ wrdata stab_{loop}.txt loop_{loop} node_{loop}
 alter @itest_{loop}p[acmag] = 0
 alter @itest_{loop}n[acmag] = 0""")
     body = f"""{smallsignal.preamble()}
-{channel(True, True)}
+{channel(code, True, True)}
 {smallsignal.holders(values)}
 {smallsignal.nodesets("stab_settle")}
 .control
@@ -107,7 +109,7 @@ wrdata stab_vcm_awake.txt loop_vcm
     vcm_volts = {}
     for name, load_ua in (("source", -VCM_LOAD_UA), ("sink", VCM_LOAD_UA)):
         body = f"""{smallsignal.preamble()}
-{channel(False, True, reset=True)}
+{channel(code, False, True, reset=True)}
 iload_vcm 0 vcm dc {load_ua}u
 .control
 set num_threads=1
