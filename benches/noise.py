@@ -31,7 +31,7 @@ MOSFET_SOURCES = {"1overf": "flicker", "id": "thermal", "rd": "thermal", "rs": "
                   "igs": "thermal", "igd": "thermal", "igb": "thermal"}
 RESISTOR_SOURCES = {"thermal": "thermal", "1overf": "flicker"}
 MOSFET = re.compile(r"onoise\.m\.(?P<path>.+?)\.msky130_fd_pr__\w+?(?:\.(?P<source>\w+))?")
-RESISTOR = re.compile(r"onoise_r\.(?P<path>.+)\.r\w*?(?:_(?P<source>thermal|1overf))?")
+RESISTOR = re.compile(r"onoise_r\.(?P<path>.+?)(?:_(?P<source>thermal|1overf))?")
 TOP_RESISTOR = re.compile(r"onoise_(?P<path>r\w+?)(?:_(?P<source>thermal|1overf))?")
 OTHER = {"frequency", "inoise_spectrum", "onoise_spectrum"}
 

@@ -1,6 +1,7 @@
 """MUDIF channel runs"""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -142,6 +143,8 @@ def printed(log, names, source):
             values[name] = float(found[0])
         except ValueError:
             raise RunError(f"{source}: {name} = {found[0]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise RunError(f"{source}: {name} = {found[0]} is not finite")
     return values
 
 

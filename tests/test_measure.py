@@ -573,3 +573,42 @@ def test_post_script_exits_non_zero_on_garbled_file(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert ":101:" in result.stderr
+
+
+# Values and windows
+
+RAMP_T = np.linspace(0.0, 1e-6, 1001)
+RAMP = 2.0 * RAMP_T / 1e-6
+
+
+def test_value_at_interpolates_between_samples():
+    assert measure.value_at(RAMP_T, RAMP, 0.25e-6 + 0.5e-9) == pytest.approx(0.501, rel=1e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.value_at(RAMP_T, RAMP, 1.1e-6)
+
+
+def test_span_and_deviation_cover_the_window_only():
+    # a 3 mV step at 600 ns lies inside 500 to 700 ns and outside 700 to 900 ns
+    y = 0.62 + 3e-3 * (RAMP_T > 0.6e-6)
+    assert measure.span(RAMP_T, y, 0.5e-6, 0.7e-6) == pytest.approx(3e-3)
+    assert measure.span(RAMP_T, y, 0.7e-6, 0.9e-6) == 0.0
+    assert measure.deviation(RAMP_T, y, 0.5e-6, 0.7e-6, 0.619) == pytest.approx(4e-3)
+    assert measure.span(RAMP_T, RAMP, 0.1e-6, 0.3e-6) == pytest.approx(0.4, rel=1e-9)
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        measure.span(RAMP_T, y, 0.9e-6, 1.2e-6)
+
+
+def test_falling_edge_skips_an_earlier_rising_edge():
+    y = 1.5 * ((RAMP_T > 0.2005e-6) & (RAMP_T < 0.7005e-6))
+    assert measure.falling_edge(RAMP_T, y) == pytest.approx(0.7005e-6, abs=1e-12)
+    with pytest.raises(measure.MeasureError, match="never moves"):
+        measure.falling_edge(RAMP_T, np.ones(RAMP_T.size))
+
+
+def test_integral_of_a_constant_and_a_ramp():
+    assert measure.integral(RAMP_T, np.full(RAMP_T.size, 2e-12), 0.1e-6, 0.6e-6) == pytest.approx(1e-18, rel=1e-9)
+    # the ramp 2 t / 1 us from 0.25 to 0.75 us, ends between samples
+    expected = (0.75e-6 ** 2 - 0.2505e-6 ** 2) / 1e-6
+    assert measure.integral(RAMP_T, RAMP, 0.2505e-6, 0.75e-6) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(RAMP_T, RAMP, 0.5e-6, 0.4e-6)

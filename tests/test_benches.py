@@ -1,0 +1,577 @@
+"""Bench logic tests"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cmrr  # noqa: E402
+import devices  # noqa: E402
+import func  # noqa: E402
+import hold  # noqa: E402
+import leakage  # noqa: E402
+import measure  # noqa: E402
+import netlist  # noqa: E402
+import noise  # noqa: E402
+import smallsignal  # noqa: E402
+import trimsearch  # noqa: E402
+import wake  # noqa: E402
+
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not KIT_LIBRARY.is_file(),
+                               reason="ngspice or the sky130 kit is not installed")
+
+
+def channel_library():
+    return netlist.merge(*(netlist.parse((ROOT / "ip" / f"{cell}.spice").read_text())
+                           for cell in smallsignal.CHANNEL_CELLS),
+                         *(netlist.parse((ROOT / parent).read_text()) for parent in smallsignal.PARENTS))
+
+
+def run_case(name, folder):
+    """Run a case deck with ngspice in folder and return its printed values."""
+    text = (CASES / name).read_text().replace("PDK_LIBRARY", str(KIT_LIBRARY))
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return {key: float(value) for key, value in re.findall(r"(?m)^(\S+) = (\S+)$", done.stdout)}
+
+
+def dc_sources(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(v\w+) \S+ 0 dc (\S+)", text)}
+
+
+# Netlist reader
+
+def test_resolve_follows_ports_to_the_top():
+    cells = channel_library()
+    top = netlist.top_level("xdut vdd 0 inp inn outp outn a b c t0 t1 t2 mudif_top")
+    path = devices.core_path("xint2")
+    assert netlist.resolve(cells, top, path, "ocp") == "0"
+    assert netlist.resolve(cells, top, path, "vbpc") == "vdd"
+    assert netlist.resolve(cells, top, path, "inp") == "xdut.xfilter.p2"
+    assert netlist.resolve(cells, top, path, "fgip") == "xdut.xfilter.xint2.xcore.fgip"
+
+
+def test_parse_refuses_a_cell_twice_and_an_open_subckt():
+    text = (ROOT / "ip" / "mudif_load.spice").read_text()
+    with pytest.raises(netlist.NetlistError, match="twice"):
+        netlist.merge(netlist.parse(text), netlist.parse(text))
+    with pytest.raises(netlist.NetlistError, match="never closed"):
+        netlist.parse(text.replace(".ends mudif_load", ""))
+
+
+# Core devices
+
+def test_every_core_device_has_one_role():
+    devices.check_core(channel_library())
+
+
+def test_a_core_device_without_a_role_fails():
+    cells = channel_library()
+    cells["mudif_intcore"].elements.append(netlist.Element("xmextra", ["a", "b", "c", "d"], "sky130_fd_pr__nfet_01v8"))
+    with pytest.raises(netlist.NetlistError, match="xmextra"):
+        devices.check_core(cells)
+
+
+def test_pair_c_is_parked_in_int1_and_int2_only():
+    cells = channel_library()
+    top = netlist.top_level("xdut vdd 0 inp inn outp outn a b c t0 t1 t2 mudif_top")
+    pair_c = {"xmoc1p", "xmoc1n", "xmoc2p", "xmoc2n", "xmcc1p", "xmcc1n", "xmcc2p", "xmcc2n",
+              "xmsc1p", "xmsc1n", "xmsc2p", "xmsc2n"}
+    every = {name for role, names in devices.CORE_ROLES.items() if role != "switches" for name in names}
+    for integrator in ("xint1", "xint2"):
+        assert set(devices.biased(cells, top, integrator)) == every - pair_c
+    assert set(devices.biased(cells, top, "xint3")) == every
+
+
+# Printed values
+
+def test_printed_takes_each_value_once():
+    log = "a = 1.5e-3\nv(x)[length(v(x))-1] = 0.61\n"
+    assert smallsignal.printed(log, ["a", "v(x)[length(v(x))-1]"], "case") == {"a": 1.5e-3, "v(x)[length(v(x))-1]": 0.61}
+
+
+@pytest.mark.parametrize("log, match", [("b = 1\n", "0 values"), ("a = 1\na = 2\n", "2 values"),
+                                        ("a = x1\n", "not a number"), ("a = nan\n", "not finite")])
+def test_printed_fails_on_a_missing_repeated_or_garbled_value(log, match):
+    with pytest.raises(smallsignal.RunError, match=match):
+        smallsignal.printed(log, ["a"], "case")
+
+
+# Trim search
+
+def geometric(first, step):
+    calls = []
+
+    def cutoff(code):
+        calls.append(code)
+        return first * step ** (code - trimsearch.FIRST_CODE)
+    return cutoff, calls
+
+
+def nearest(first, step):
+    return min(trimsearch.CODES, key=lambda code: (trimsearch.offset(first * step ** (code - 4)), code))
+
+
+@pytest.mark.parametrize("first", [5.1506e6, 4.2149e6, 4.6e6, 5.9e6, 5.0e6, 3.0e6, 8.0e6])
+def test_full_search_finds_the_nearest_code(first):
+    cutoff, _ = geometric(first, 1.05)
+    assert trimsearch.full_search(cutoff) == nearest(first, 1.05)
+
+
+def test_full_search_stops_at_the_end_of_the_range():
+    assert trimsearch.full_search(geometric(3.0e6, 1.05)[0]) == 7
+    assert trimsearch.full_search(geometric(8.0e6, 1.05)[0]) == 0
+
+
+def test_nearer_is_in_ratio_and_independent_of_order():
+    # 5.1506 MHz is 3.0% above, 4.905 MHz 1.9% below
+    assert trimsearch.nearer((4, 5.1506e6), (3, 4.905e6)) == 3
+    assert trimsearch.nearer((3, 4.905e6), (4, 5.1506e6)) == 3
+    # equal differences in Hz are not equal in ratio
+    assert trimsearch.nearer((5, 5.5e6), (4, 4.5e6)) == 5
+    assert trimsearch.nearer((4, 4.5e6), (5, 5.5e6)) == 5
+
+
+@pytest.mark.parametrize("first", [5.1506e6, 4.2149e6, 4.6e6, 5.9e6, 5.0e6, 3.6e6, 7.0e6])
+def test_short_search_on_the_nominal_step_finds_the_nearest_code_in_two_runs(first):
+    cutoff, calls = geometric(first, trimsearch.CODE_STEP)
+    assert trimsearch.short_search(cutoff) == nearest(first, trimsearch.CODE_STEP)
+    assert len(set(calls)) <= 2
+
+
+def test_short_search_cases_by_hand():
+    # 4.2149 MHz predicts code 6; 4.649 MHz there and 5.016 MHz predicted at 7, so 7
+    simulated = {4: 4.2149e6, 6: 4.6492e6}
+    assert trimsearch.short_search(simulated.__getitem__) == 7
+    # a steep step overshoots to 5.76 MHz at 5, and the simulated 4.8 MHz at 4 is nearer
+    simulated = {4: 4.8e6, 5: 5.76e6}
+    assert trimsearch.short_search(simulated.__getitem__) == 4
+    # 4.6 MHz predicts 5; 4.963 MHz there against 5.356 MHz predicted at 6, so 5
+    simulated = {4: 4.6e6, 5: 4.6e6 * 1.079}
+    assert trimsearch.short_search(simulated.__getitem__) == 5
+    # a cutoff far above the range ends at code 0 with one more run
+    simulated = {4: 9.0e6, 0: 6.7e6}
+    assert trimsearch.short_search(simulated.__getitem__) == 0
+
+
+def chebyshev_response(f3db):
+    frequency = np.logspace(3, 8, 281)
+    edge = f3db / measure.CHEBYSHEV_EDGE_RATIO
+    x = frequency / edge
+    gain = 1e4 / np.sqrt(1 + (10 ** 0.05 - 1) * (4 * x ** 3 - 3 * x) ** 2)
+    return frequency, gain
+
+
+def effective_conditions(body, header):
+    """The last .temp and .param vdd that a deck sets, through its included header."""
+    temp = vdd = None
+    for line in body.splitlines():
+        include = re.match(r'\.include "(.+)"', line)
+        lines = Path(include[1]).read_text().splitlines() if include and include[1] == str(header) else [line]
+        for text in lines:
+            if text.startswith(".temp"):
+                temp = float(text.split()[1])
+            if text.startswith(".param vdd="):
+                vdd = float(text.split("=")[1])
+    return temp, vdd
+
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    """A run folder at ss_cold with ngspice replaced by a channel whose cutoff steps 5% a code."""
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.temp -20\n.param vdd=1.425\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in smallsignal.CHANNEL_CELLS))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    smallsignal.use_plain_cells([])
+    decks = {}
+
+    def run(name, body):
+        decks[name] = body
+        if name.endswith("_settle"):
+            (tmp_path / f"{name}.ic").write_text(".ic v(xdut.vbp) = 0.8\n")
+            return "".join(f"v({gate})[length(v({gate}))-1] = 0.6\n" for gate in smallsignal.channel_gates())
+        bits = [int(re.search(rf"(?m)^vtrim{bit} \S+ 0 (\S+)$", body)[1] != "0") for bit in range(3)]
+        code = bits[0] + 2 * bits[1] + 4 * bits[2]
+        frequency, gain = chebyshev_response(4.2149e6 * 1.05 ** (code - 4))
+        data = re.search(r"wrdata (\S+) transimpedance", body)[1]
+        lines = [" frequency transimpedance transimpedance"] + [f" {f:.9e} {g:.9e} 0" for f, g in zip(frequency, gain)]
+        (tmp_path / data).write_text("\n".join(lines) + "\n")
+        return ""
+
+    monkeypatch.setattr(smallsignal, "run", run)
+    return header, decks
+
+
+def test_search_settles_and_runs_each_code_at_27_c_and_1v5(fake_signoff, capsys):
+    header, decks = fake_signoff
+    code = trimsearch.search("full")
+    assert code == 7
+    assert "code = 7" in capsys.readouterr().out.splitlines()
+    searched = [name for name in decks if name.startswith("search_code") and not name.endswith("_settle")]
+    assert sorted(searched) == ["search_code4", "search_code5", "search_code6", "search_code7"]
+    for name in searched:
+        assert effective_conditions(decks[f"{name}_settle"], header) == (27.0, 1.5)
+        assert effective_conditions(decks[name], header) == (27.0, 1.5)
+
+
+def test_corner_runs_settle_and_analyse_at_the_corner(fake_signoff):
+    header, decks = fake_signoff
+    trimsearch.response("corner_0ua", 0, 7)
+    assert effective_conditions(decks["corner_0ua_settle"], header) == (-20.0, 1.425)
+    assert effective_conditions(decks["corner_0ua"], header) == (-20.0, 1.425)
+
+
+def test_short_search_prints_its_code(fake_signoff, capsys):
+    _, decks = fake_signoff
+    assert trimsearch.search("short") == 7
+    out = capsys.readouterr().out.splitlines()
+    assert "code = 7" in out
+    assert len([name for name in decks if name.startswith("search_code") and not name.endswith("_settle")]) == 2
+
+
+def test_plain_cells_must_not_repeat_the_netlist(fake_signoff):
+    smallsignal.use_plain_cells(["mudif_bias"])
+    try:
+        with pytest.raises(smallsignal.RunError, match="twice"):
+            smallsignal.library()
+    finally:
+        smallsignal.use_plain_cells([])
+
+
+def test_a_cell_neither_listed_nor_plain_fails(fake_signoff, monkeypatch, tmp_path):
+    core_only = tmp_path / "core.spice"
+    core_only.write_text((ROOT / "ip" / "mudif_intcore.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(core_only))
+    with pytest.raises(smallsignal.RunError, match="mudif_bias"):
+        smallsignal.library()
+    smallsignal.use_plain_cells(["mudif_bias", "mudif_drv", "mudif_load"])
+    try:
+        assert set(smallsignal.CHANNEL_CELLS) <= set(smallsignal.library())
+    finally:
+        smallsignal.use_plain_cells([])
+
+
+# Switch currents and node capacitance
+
+def check_currents(printed, kinds, modes):
+    """Return, per device, the sensed drain current and ngspice's instance currents."""
+    rows = []
+    for index, (kind, mode) in enumerate(zip(kinds, modes), start=1):
+        prefix = next(key[:-4] for key in printed if key.startswith("@") and key.endswith("[id]")
+                      and re.match(rf"@(m{index}|m\.xsw{index}\.\w+)\[", key))
+        currents = {quantity: np.array(printed[f"{prefix}[{quantity}]"]) for quantity in leakage.CURRENTS}
+        rows.append((kind, mode, printed[f"i(vsense{index})"], currents))
+    return rows
+
+
+def mismatches(rows, relative=1e-7, floor=1e-22):
+    bad = []
+    for index, (kind, mode, sensed, currents) in enumerate(rows, start=1):
+        predicted = float(leakage.drain_current(kind, np.array(mode), currents))
+        if abs(predicted - sensed) > relative * abs(sensed) + floor:
+            bad.append(index)
+    return bad
+
+
+def generic_rows(tmp_path):
+    text = (CASES / "terminal_currents.sp").read_text()
+    sources = dc_sources(text)
+    models = dict(re.findall(r"(?m)^m(\d+) \S+ \S+ \S+ \S+ (\S+) ", text))
+    kinds = [1 if models[str(index)].startswith("n") else -1 for index in range(1, len(models) + 1)]
+    modes = [kind * (sources[f"vd{index}"] - sources[f"vs{index}"]) >= 0 for index, kind in enumerate(kinds, start=1)]
+    return check_currents(run_case("terminal_currents.sp", tmp_path), kinds, modes)
+
+
+@needs_ngspice
+def test_drain_formula_matches_the_sensed_current_of_every_bsim4_case(tmp_path):
+    assert mismatches(generic_rows(tmp_path)) == []
+
+
+@needs_ngspice
+def test_every_term_of_the_drain_formula_is_seen_by_some_case(tmp_path):
+    rows = generic_rows(tmp_path)
+    for quantity in leakage.CURRENTS:
+        flipped = [(kind, mode, sensed, dict(currents, **{quantity: -currents[quantity]}))
+                   for kind, mode, sensed, currents in rows]
+        assert mismatches(flipped), f"no case sees the sign of [{quantity}]"
+    swapped = [(kind, mode, sensed, dict(currents, igcd=currents["igcs"], igcs=currents["igcd"]))
+               for kind, mode, sensed, currents in rows]
+    assert mismatches(swapped)
+    reversed_mode = [(kind, not mode, sensed, currents) for kind, mode, sensed, currents in rows]
+    assert mismatches(reversed_mode)
+    other_type = [(-kind, mode, sensed, currents) for kind, mode, sensed, currents in rows]
+    assert mismatches(other_type)
+
+
+@needs_kit
+def test_drain_formula_matches_the_kit_switches_either_side_of_their_level(tmp_path):
+    text = (CASES / "switch_leakage.sp").read_text()
+    sources = dc_sources(text)
+    count = len(re.findall(r"(?m)^xsw\d+ ", text))
+    kinds = [1 if "nfet" in re.search(rf"(?m)^xsw{index} .*(sky130\S+)", text)[1] else -1 for index in range(1, count + 1)]
+    modes = [kind * (sources[f"vfg{index}"] - sources[f"vlevel{index}"]) >= 0 for index, kind in enumerate(kinds, start=1)]
+    rows = check_currents(run_case("switch_leakage.sp", tmp_path), kinds, modes)
+    # the operating point leaves about 1e-18 A between the sensed and the summed currents
+    assert mismatches(rows, relative=1e-6, floor=2e-18) == []
+    # the gate is on both sides of its level, so both modes are tried
+    assert {mode for _, mode, _, _ in rows} == {True, False}
+
+
+@needs_kit
+def test_node_capacitance_matches_the_ac_admittance(tmp_path):
+    printed = run_case("node_capacitance.sp", tmp_path)
+    text = (CASES / "node_capacitance.sp").read_text()
+    sources = dc_sources(text)
+    for index, model in ((1, "nfet"), (2, "nfet"), (3, "pfet"), (4, "pfet")):
+        kind = 1 if model == "nfet" else -1
+        mode = kind * (sources[f"vfg{index}"] - sources[f"vlevel{index}"]) >= 0
+        parts = {part: printed[f"@m.xsw{index}.msky130_fd_pr__{model}_01v8_lvt[{part}]"] for part in leakage.DRAIN_CAPACITANCES}
+        assert leakage.drain_capacitance(mode, parts) == pytest.approx(printed[f"node{index}"], rel=1e-4)
+    parts = {part: printed[f"@m.xgate5.msky130_fd_pr__nfet_01v8[{part}]"] for part in leakage.GATE_CAPACITANCES}
+    assert leakage.gate_capacitance(parts) == pytest.approx(printed["node5"], rel=1e-3)
+
+
+# Hold
+
+def test_hold_finds_every_element_on_each_gate():
+    cells = channel_library()
+    found = {gate.name: gate for gate in hold.gates(cells, netlist.top_level(hold.circuit(4)))}
+    assert (len(found["fgip"].capacitors), len(found["fgip"].gated)) == (82, 1)
+    assert (len(found["fgop"].capacitors), len(found["fgop"].gated)) == (23, 5)
+    assert (len(found["fgm"].capacitors), len(found["fgm"].gated)) == (33, 10)
+    assert sorted((kind, source) for _, kind, source in found["fgip"].switches) == [(-1, "vfgi"), (1, "vfgi")]
+    assert sorted(source for _, _, source in found["fgm"].switches) == ["vfgm", "vfgm"]
+    assert "c.xint.xcore.cwfip" in found["fgip"].capacitors
+    assert "c.xint.xcore.xcoip1.c1" in found["fgip"].capacitors
+
+
+@pytest.mark.parametrize("line, match", [
+    ("rleak fgip vss 1g", "neither count"),
+    ("xrbad vfgi fgrst fgip vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15", "drain only"),
+])
+def test_hold_refuses_an_element_it_cannot_count(line, match):
+    cells = channel_library()
+    cells["mudif_intcore"].elements.append(netlist.parse(f".subckt t a\n{line}\n.ends\n")["t"].elements[0])
+    with pytest.raises(smallsignal.RunError, match=match):
+        hold.gates(cells, netlist.top_level(hold.circuit(4)))
+
+
+def hold_record(gate_volts):
+    time = np.linspace(0.0, hold.HOLD_START + hold.HOLD, 20301)
+    during = time >= hold.HOLD_START
+    columns = {"time": time, "v(p)": 0.7 + 1e-4 * time / time[-1], "v(vfgi)": np.full(time.size, 0.62),
+               "v(vfgo)": np.full(time.size, 0.86)}
+    values = {}
+    held = []
+    # nfet: channel 2 pA, junction -1 pA; pfet: channel 3 pA, junction 0.5 pA; a large reset current before
+    for gate, level, volts in (("fgip", "vfgi", gate_volts[0]), ("fgop", "vfgo", gate_volts[1])):
+        node = f"xint.xcore.{gate}"
+        columns[f"v({node})"] = np.full(time.size, volts)
+        switches = [(f"m.{gate}n.msky130_fd_pr__nfet_01v8_lvt", 1, level), (f"m.{gate}p.msky130_fd_pr__pfet_01v8_lvt", -1, level)]
+        for (device, kind, _), channel_current, junction in zip(switches, (2e-12, 3e-12), (-1e-12, 0.5e-12)):
+            for quantity in leakage.CURRENTS:
+                columns[f"@{device}[{quantity}]"] = np.zeros(time.size)
+            columns[f"@{device}[id]"] = np.where(during, channel_current, 1e-9)
+            columns[f"@{device}[ibd]"] = np.full(time.size, junction)
+            values.update({f"@{device}[cdd]": 1e-18, f"@{device}[css]": 3e-18, f"@{device}[cgdo]": 2e-16,
+                           f"@{device}[capbd]": 4e-16})
+        gated = f"m.{gate}g.msky130_fd_pr__nfet_01v8"
+        values.update({f"@{gated}[cgg]": 80e-15, f"@{gated}[cgso]": 5e-15, f"@{gated}[cgdo]": 5e-15, f"@{gated}[cgbo]": 0.0})
+        capacitor = f"c.xint.xcore.{gate}unit.c1"
+        values[f"@{capacitor}[capacitance]"] = 400e-15
+        held.append(hold.Gate(gate, node, switches, [gated], [capacitor]))
+    return held, columns, values
+
+
+def test_hold_counts_switch_charge_with_its_signs():
+    # fgip 10 mV below its level: the nfet runs in reverse and the pfet forward, and both channels
+    # fill the gate; fgop 10 mV above its level: both channels drain it
+    held, columns, values = hold_record((0.61, 0.87))
+    found = hold.figures(held, columns, values)
+    # fgip: nfet 2 - 1 pA, pfet 3 - 0.5 pA into the gate; fgop: -(2 + 1) and -(3 + 0.5) pA
+    assert found["charge_fgip_fc"] == pytest.approx(3.5e-12 * hold.HOLD * 1e15, rel=1e-9)
+    assert found["charge_fgop_fc"] == pytest.approx(-6.5e-12 * hold.HOLD * 1e15, rel=1e-9)
+    capacitance_fgip = 400e-15 + 90e-15 + (3e-18 + 6e-16) + (1e-18 + 6e-16)
+    capacitance_fgop = 400e-15 + 90e-15 + (1e-18 + 6e-16) + (3e-18 + 6e-16)
+    assert found["c_fgip_ff"] == pytest.approx(capacitance_fgip * 1e15, rel=1e-12)
+    assert found["c_fgop_ff"] == pytest.approx(capacitance_fgop * 1e15, rel=1e-12)
+    assert found["droop_fgip_mv"] == pytest.approx(3.5e-16 / capacitance_fgip * 1e3, rel=1e-9)
+    assert found["droop_mv"] == pytest.approx(6.5e-16 / capacitance_fgop * 1e3, rel=1e-9)
+    assert found["node_drift_mv"] == pytest.approx(1e-4 * hold.HOLD / (hold.HOLD_START + hold.HOLD) * 1e3, rel=1e-6)
+
+
+def test_hold_worst_droop_does_not_depend_on_the_gate_order():
+    held, columns, values = hold_record((0.61, 0.87))
+    forward = hold.figures(held, columns, values)["droop_mv"]
+    backward = hold.figures(held[::-1], columns, values)["droop_mv"]
+    assert forward == backward
+
+
+def test_hold_fails_without_a_capacitance():
+    held, columns, values = hold_record((0.61, 0.87))
+    del values[f"@{held[1].capacitors[0]}[capacitance]"]
+    with pytest.raises(KeyError):
+        hold.figures(held, columns, values)
+
+
+# Wake
+
+def wake_record(input_offsets=(1e-3, -3e-3, 2e-3)):
+    time = np.linspace(0.0, 5e-6, 50001)
+    fall = 0.9e-6
+    after = time > fall + 20e-9
+    enable = np.where(time < 0.5e-6, 0.0, 1.5)
+    # fgrst rises at 0.3 us, so a bench that took the rising edge would be caught
+    fgrst = np.where((time > 0.3e-6) & (time <= fall), 1.5, 0.0)
+    vfgi = 0.620 + 1e-3 * np.clip((time - 0.8e-6) / 0.1e-6, 0, 1) - 4e-3 * (time > 2e-6)
+    vfgo = 0.860 + 5e-3 * np.clip((time - 0.7e-6) / 0.1e-6, 0, 1)
+    vfgm = np.full(time.size, 1.01)
+    vcm = 0.57 + 12e-3 * ((time > 0.85e-6) & (time < 0.86e-6)) + 30e-3 * ((time > 0.65e-6) & (time < 0.75e-6))
+    output = np.where(time < 0.5e-6, 0.0, 0.2 * (1 - np.exp(-np.clip(time - 0.5e-6, 0, None) / 100e-9)))
+    columns = {"time": time, "v(enable)": enable, "output": output, "v(xdut.fgrst)": fgrst,
+               "v(ready)": np.where(time > 0.92e-6, 1.5, 0.0), "v(xdut.vcm)": vcm,
+               "v(xdut.vfgi)": vfgi, "v(xdut.vfgo)": vfgo, "v(xdut.vfgm)": vfgm}
+    for integrator, offset in zip(smallsignal.INTEGRATORS, input_offsets):
+        node = f"xdut.xfilter.{integrator}.xcore"
+        # every gate jumps by 10 mV just after the fall, so a late sample would be caught
+        columns[f"v({node}.fgip)"] = vfgi + offset + 10e-3 * after
+        columns[f"v({node}.fgin)"] = vfgi + 10e-3 * after
+        columns[f"v({node}.fgop)"] = vfgo + (5e-3 if integrator == "xint2" else 0.0) + 10e-3 * after
+        columns[f"v({node}.fgon)"] = vfgo + 10e-3 * after
+        columns[f"v({node}.fgm)"] = vfgm + (-0.7e-3 if integrator == "xint3" else 0.0) + 10e-3 * after
+    finals = {}
+    for integrator in smallsignal.INTEGRATORS:
+        for copy in wake.COPIES:
+            finals[("copy", integrator, copy)] = 5e-6
+        for name, margin in (("xmip", 0.1), ("xmss", 0.2)):
+            finals[("vds", integrator, name)] = 0.5
+            finals[("vdsat", integrator, name)] = 0.5 - margin
+    finals[("copy", "xint3", "xmcan")] = 4e-6
+    finals[("vdsat", "xint2", "xmss")] = 0.47
+    return columns, finals
+
+
+def test_wake_figures_of_a_known_record():
+    found, tightest = wake.figures(*wake_record())
+    assert found["fgrst_fall"] == pytest.approx(0.9e-6, abs=0.2e-9)
+    assert found["settle_us"] == pytest.approx(0.1 * math.log(100), rel=2e-3)
+    assert found["gate_error_input_mv"] == pytest.approx(3.0, abs=0.02)
+    assert found["gate_error_output_mv"] == pytest.approx(5.0, abs=0.02)
+    assert found["gate_error_cmff_mv"] == pytest.approx(0.7, abs=0.02)
+    assert found["level_motion_fgi_mv"] == pytest.approx(1.0, abs=0.02)
+    assert found["level_motion_fgo_mv"] == pytest.approx(0.0, abs=0.01)
+    assert found["level_error_fgi_mv"] == pytest.approx(4.0, abs=0.02)
+    assert found["level_error_fgo_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["vcm_error_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert found["vcm_excursion_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert found["least_copy_ua"] == pytest.approx(4.0)
+    assert found["vds_margin_mv"] == pytest.approx(30.0)
+    assert tightest == ("xint2", "xmss")
+    assert found["ready_us"] == pytest.approx(0.42, abs=1e-3)
+
+
+def test_wake_worst_gate_error_does_not_depend_on_the_integrator():
+    first, _ = wake.figures(*wake_record((1e-3, -3e-3, 2e-3)))
+    second, _ = wake.figures(*wake_record((-3e-3, 2e-3, 1e-3)))
+    assert first["gate_error_input_mv"] == second["gate_error_input_mv"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_wake_fails_on_a_record_that_ends_before_the_window():
+    columns, finals = wake_record()
+    cut = columns["time"] < 0.88e-6
+    with pytest.raises(measure.MeasureError):
+        wake.figures({name: values[cut] for name, values in columns.items()}, finals)
+
+
+# Selectivity and offset
+
+def test_func_selectivity_of_known_tones():
+    time = np.linspace(0.0, 6e-6, 24001)
+    first, second = (2e-6 * np.sin(2 * np.pi * frequency * time) for frequency in func.TONES)
+    columns = {"time": time, "photocurrent": 10e-6 + first + second, "output": 0.1 + 1e4 * first + 1e2 * second}
+    found = func.figures(columns)
+    assert found["select_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["gain_1mhz_db"] == pytest.approx(80.0, abs=0.01)
+    assert found["gain_20mhz_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_cmrr_offset_is_referred_to_the_input_with_its_sign():
+    found = cmrr.figures({"offset_volts": -5e-3, "low_real": 9.5e3, "differential": 9.5e3, "common": 100.0})
+    assert found["offset_na"] == pytest.approx(-5e-3 / 9.5e3 * 1e9)
+    assert found["cmrr_db"] == pytest.approx(20 * math.log10(95.0))
+    with pytest.raises(measure.MeasureError):
+        cmrr.figures({"offset_volts": 1e-3, "low_real": -9.5e3, "differential": 9.5e3, "common": 100.0})
+
+
+# Noise roles
+
+def noise_spectra():
+    return measure.read_raw(CASES / "noise_roles.raw")
+
+
+def test_noise_shares_of_three_parallel_resistors():
+    # 10, 20 and 40 kOhm in parallel share the noise power as 4 : 2 : 1
+    found = noise.shares(noise_spectra())
+    assert found[("bias", "thermal")] == pytest.approx(4 / 7, abs=1e-4)
+    assert found[("load", "thermal")] == pytest.approx(2 / 7, abs=1e-4)
+    assert found[("drivers", "thermal")] == pytest.approx(1 / 7, abs=1e-4)
+    assert found[("input_pair", "thermal")] + found[("input_pair", "flicker")] < 1e-3
+    assert sum(found.values()) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_noise_source_outside_every_role_fails():
+    spectra = noise_spectra()
+    spectra["onoise_r.xdut.xspare.r1_thermal"] = spectra.pop("onoise_r.xdut.xload.r1_thermal")
+    with pytest.raises(measure.MeasureError, match="no role"):
+        noise.shares(spectra)
+
+
+def test_noise_source_of_unknown_kind_fails():
+    spectra = noise_spectra()
+    spectra["onoise.m.xdut.xfilter.xint1.xcore.xmip.msky130_fd_pr__nfet_01v8.xyz"] = spectra["onoise_spectrum"]
+    with pytest.raises(measure.MeasureError, match="unknown source"):
+        noise.shares(spectra)
+
+
+def test_noise_sources_that_miss_part_of_the_output_fail():
+    spectra = noise_spectra()
+    del spectra["onoise_rtrim0_thermal"]
+    with pytest.raises(measure.MeasureError, match="add up"):
+        noise.shares(spectra)
+
+
+def test_raw_reader_refuses_a_cut_file(tmp_path):
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes((CASES / "noise_roles.raw").read_bytes()[:-8])
+    with pytest.raises(measure.MeasureError, match="bytes of data"):
+        measure.read_raw(cut)
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+@needs_ngspice
+def test_noise_case_matches_its_deck(tmp_path):
+    shutil.copy(CASES / "noise_roles.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "noise_roles.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    fresh = measure.read_raw(tmp_path / "noise_roles.raw")
+    stored = noise_spectra()
+    assert fresh.keys() == stored.keys()
+    for name in stored:
+        np.testing.assert_allclose(fresh[name], stored[name], rtol=1e-9, atol=1e-30)
