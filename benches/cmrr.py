@@ -11,11 +11,11 @@ import smallsignal  # noqa: E402
 
 CODE = 4
 FREQUENCY = "10k"
-# The passband is flat at the sweep's start and the holders are open there, so the
-# transimpedance at 1 kHz stands for the DC one; at DC the holders would pin the gates.
+# The holders pin the gates at DC, so the DC transimpedance is taken at 1 kHz, the sweep's
+# start, where the passband is flat and the holders are open.
 LOW_FREQUENCY = "1k"
 
-# The photodiode source carries half the differential current; these two feed inn
+# The photodiode source carries half of the differential current, and these two feed inn
 INN_SOURCES = "idiff 0 inn dc 0 ac 0.5 180\nicommon 0 inn dc 0 ac 0"
 
 

@@ -113,8 +113,8 @@ def main():
     capacitances = list(dict.fromkeys(capacitances))
     prints = "\n".join(f"print {name}" for name in capacitances)
     body = f"""{smallsignal.preamble()}
-* gmin stays at ngspice's default of 1 pS, set here so that it is stated: it sits across every
-* junction as part of [ibd], so the counted charge includes it
+* gmin is set to ngspice's default of 1 pS so that the deck states it. It sits across every
+* junction inside [ibd], and the counted charge includes it.
 .option gmin={GMIN:g}
 {bench}
 .control
@@ -127,6 +127,7 @@ tran 5n {HOLD_START + HOLD:g} 0 20n
 wrdata hold.txt {' '.join(voltages + currents)}
 {prints}
 .endc"""
+    # Run the hold and count each gate's charge
     log = smallsignal.run("hold", body)
     values = smallsignal.printed(log, capacitances, "hold")
     columns = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "hold.txt"), ["time"] + voltages + currents)

@@ -86,7 +86,7 @@ def noise_at(photo_ua, code):
     name = f"noise_{photo_ua}ua"
     smallsignal.held_run(name, photo_ua, code, f"""noise v(outp,outn) ipd dec 40 {START:g} {STOP:g} 1
 setplot noise1
-write {name}.raw""")
+write {name}.raw""", extra="* KLU gives wrong .noise results, so keep the sparse solver\n.options sparse")
     spectra = measure.read_raw(os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.raw"))
     for needed in OTHER:
         if needed not in spectra:

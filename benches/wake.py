@@ -62,12 +62,12 @@ def figures(columns, finals):
     output = columns["output"]
     found = {}
 
-    # Settling from the enable edge
+    # Time the settling from the enable edge
     enable = columns["v(enable)"]
     start = measure.crossing_time(time, enable, 0.5 * (enable.max() + enable.min()), rising=True)
     found["settle_us"] = measure.settling_time(time, output, start, SETTLE_TOLERANCE) * 1e6
 
-    # Gates and levels at the fall of fgrst
+    # Sample the gates and levels at the fall of fgrst
     fall = measure.falling_edge(time, columns["v(xdut.fgrst)"])
     found["fgrst_fall"] = fall
     for label, node in LEVELS.items():
@@ -83,7 +83,7 @@ def figures(columns, finals):
                   for integrator in smallsignal.INTEGRATORS for gate in gates]
         found[f"gate_error_{label}_mv"] = measure.worst(errors, "max") * 1e3
 
-    # vcm before the fall against its final value
+    # Compare vcm before the fall with its final value
     vcm = columns["v(xdut.vcm)"]
     found["vcm_end"] = float(vcm[-1])
     found["vcm_error_mv"] = measure.deviation(time, vcm, fall - LEVEL_WINDOW, fall, vcm[-1]) * 1e3
@@ -92,7 +92,7 @@ def figures(columns, finals):
     found["vcm_low"] = float(excursion.min())
     found["vcm_excursion_mv"] = measure.deviation(time, vcm, fall - EXCURSION_WINDOW, fall, vcm[-1]) * 1e3
 
-    # CMFF copies and V_DS margins at the end
+    # Judge the CMFF copies and V_DS margins at the end
     copies = {key: value for key, value in finals.items() if key[0] == "copy"}
     for name, (integrator, copy) in NAMED_COPIES.items():
         found[name] = finals[("copy", integrator, copy)]
@@ -101,7 +101,7 @@ def figures(columns, finals):
     found["vds_margin_mv"] = measure.worst(margins, "min") * 1e3
     tightest = min(margins, key=margins.get)
 
-    # Output level and ready
+    # Read the output level and ready
     found["output_end"] = float(output[-1])
     found["output_mv"] = float(output[-1]) * 1e3
     found["ready_rise"] = measure.crossing_time(time, columns["v(ready)"], 0.5 * columns["v(ready)"].max(), rising=True)
