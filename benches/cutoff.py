@@ -12,15 +12,19 @@ import trimsearch  # noqa: E402
 JUDGED_UA = (0, 20)
 
 
+def farthest(cutoffs):
+    """The cutoff farthest from the target in ratio."""
+    worst_offset = measure.worst([trimsearch.offset(f3db) for f3db in cutoffs], "max")
+    return next(f3db for f3db in cutoffs if trimsearch.offset(f3db) == worst_offset)
+
+
 def main():
     smallsignal.configure(sys.argv[1:], "Cutoff and ripple at the searched trim code.")
     code = trimsearch.search("full")
 
     # Judge the searched code at the corner
     results = [trimsearch.response(f"corner_{photo}ua", photo, code) for photo in JUDGED_UA]
-    cutoffs = [f3db for f3db, _ in results]
-    worst_offset = measure.worst([trimsearch.offset(f3db) for f3db in cutoffs], "max")
-    f3db = next(value for value in cutoffs if trimsearch.offset(value) == worst_offset)
+    f3db = farthest([f3db for f3db, _ in results])
     for photo, (value, ripple) in zip(JUDGED_UA, results):
         print(f"f3db_{photo}ua_mhz = {value / 1e6:.4f}")
         print(f"ripple_{photo}ua_db = {ripple:.4f}")

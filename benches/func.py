@@ -13,6 +13,8 @@ import trimsearch  # noqa: E402
 TONES = (1e6, 20e6)
 WINDOW = (4e-6, 6e-6)
 STOP = 6e-6
+# a tone under this fraction of a record's largest value counts as missing
+TONE_FLOOR = 1e-6
 
 # 10 uA DC with two 2 uA tones, sensed by a 0 V source, and the matched dummy
 SOURCES = """ipd 0 pdsense dc 10u sin(10u 2u 1meg 0 0 0)
@@ -36,8 +38,9 @@ def figures(columns):
         other = TONES[1 - index]
         output = measure.tone_amplitude(time, columns["output"], frequency, *WINDOW, other)
         source = measure.tone_amplitude(time, columns["photocurrent"], frequency, *WINDOW, other)
-        if source == 0 or output == 0:
-            raise measure.MeasureError(f"no tone at {frequency:g} Hz in the record")
+        for amplitude, record in ((output, "output"), (source, "photocurrent")):
+            if amplitude <= TONE_FLOOR * abs(columns[record]).max():
+                raise measure.MeasureError(f"no tone at {frequency:g} Hz in the {record} record")
         gains.append(output / source)
         print(f"func: tone at {frequency:g} Hz: output {output:.4g}, input {source:.4g}", file=sys.stderr)
     found = {"select_db": 20 * math.log10(gains[0] / gains[1])}

@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cmrr  # noqa: E402
+import cutoff  # noqa: E402
 import devices  # noqa: E402
 import func  # noqa: E402
 import hold  # noqa: E402
@@ -165,6 +166,12 @@ def test_short_search_cases_by_hand():
     # a cutoff far above the range ends at code 0 with one more run
     simulated = {4: 9.0e6, 0: 6.7e6}
     assert trimsearch.short_search(simulated.__getitem__) == 0
+
+
+@pytest.mark.parametrize("cutoffs", [[4.4e6, 5.4e6], [5.4e6, 4.4e6]])
+def test_cutoff_judges_the_corner_farthest_from_the_target_in_ratio(cutoffs):
+    # 4.4 MHz is 12.8% below in ratio, 5.4 MHz 7.7% above
+    assert cutoff.farthest(cutoffs) == 4.4e6
 
 
 def chebyshev_response(f3db):
@@ -510,6 +517,13 @@ def test_func_selectivity_of_known_tones():
     assert found["select_db"] == pytest.approx(40.0, abs=0.01)
     assert found["gain_1mhz_db"] == pytest.approx(80.0, abs=0.01)
     assert found["gain_20mhz_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_func_fails_without_its_tones():
+    time = np.linspace(0.0, 6e-6, 24001)
+    columns = {"time": time, "photocurrent": np.full(time.size, 10e-6), "output": np.full(time.size, 0.1)}
+    with pytest.raises(measure.MeasureError, match="no tone"):
+        func.figures(columns)
 
 
 def test_cmrr_offset_is_referred_to_the_input_with_its_sign():
