@@ -1,4 +1,4 @@
-"""MUDIF bench measurements."""
+"""MUDIF bench measurements"""
 
 import math
 
@@ -126,6 +126,54 @@ def read_wrdata(path, names):
     return result
 
 
+def read_raw(path):
+    """Return every vector of a real ngspice binary raw file, by name.
+
+    A missing file, a header without its counts, a complex plot, a short data block or a value
+    that is not finite raises MeasureError.
+    """
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary data block")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    counts = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            fields = line.split()
+            if len(fields) >= 2 and fields[0].isdigit():
+                names.append(fields[1])
+                continue
+            listing = False
+        key, _, value = line.partition(":")
+        if key in ("No. Variables", "No. Points"):
+            counts[key] = int(value)
+        elif key == "Flags" and "complex" in value:
+            raise MeasureError(f"{path}: a complex plot, not a real one")
+        elif key == "Variables":
+            listing = True
+    if set(counts) != {"No. Variables", "No. Points"} or len(names) != counts["No. Variables"]:
+        raise MeasureError(f"{path}: the header does not list its variables and points")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a vector name appears twice")
+    block = data[marker + len(b"Binary:\n"):]
+    expected = counts["No. Variables"] * counts["No. Points"] * 8
+    if len(block) != expected:
+        raise MeasureError(f"{path}: {len(block)} bytes of data where the header needs {expected}")
+    values = np.frombuffer(block, dtype="<f8").reshape(counts["No. Points"], counts["No. Variables"])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
 def worst(values, pick):
     """Return the worst of values: the least for pick "min", the largest for pick "max".
 
@@ -164,6 +212,57 @@ def crossing_time(t, y, level, rising=True):
     k = hits[0]
     fraction = (level - y[k]) / (y[k + 1] - y[k])
     return float(t[k] + fraction * (t[k + 1] - t[k]))
+
+
+def value_at(t, y, when):
+    """Return y at time when, interpolated linearly; a time outside the record raises MeasureError."""
+    t, y = _record(t, y, "value")
+    y = _real(y, "value")
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"time {when:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    return float(np.interp(when, t, y))
+
+
+def window(t, y, start, stop):
+    """Return the samples of y from start to stop, with both ends interpolated.
+
+    A window that is empty or not inside the record raises MeasureError.
+    """
+    t, y = _record(t, y, "window")
+    y = _real(y, "window")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} is not inside the record {t[0]:g} to {t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    return np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+
+
+def span(t, y, start, stop):
+    """Return max minus min of y over the window from start to stop."""
+    return float(np.ptp(window(t, y, start, stop)))
+
+
+def deviation(t, y, start, stop, reference):
+    """Return the largest |y - reference| over the window from start to stop."""
+    return float(np.max(np.abs(window(t, y, start, stop) - reference)))
+
+
+def integral(t, y, start, stop):
+    """Return the integral of y over time from start to stop, by trapezoids with both ends
+    interpolated."""
+    values = window(t, y, start, stop)
+    t = np.asarray(t, dtype=float)
+    times = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def falling_edge(t, y):
+    """Return the time of the first fall of a logic signal through the middle of its swing."""
+    t, y = _record(t, y, "edge")
+    y = _real(y, "edge")
+    swing = float(np.ptp(y))
+    if swing <= 0:
+        raise MeasureError("edge: the signal never moves")
+    return crossing_time(t, y, float(np.min(y)) + 0.5 * swing, rising=False)
 
 
 def settling_time(t, y, t_start, tolerance=0.01):
