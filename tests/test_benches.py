@@ -29,9 +29,21 @@ import trimsearch  # noqa: E402
 import wake  # noqa: E402
 
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not KIT_LIBRARY.is_file(),
-                               reason="ngspice or the sky130 kit is not installed")
+
+
+def require_tools():
+    # A missing simulator or kit fails these tests, never skips them
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert KIT_LIBRARY.is_file(), f"the sky130 kit library {KIT_LIBRARY} is missing"
+
+
+needs_ngspice = pytest.mark.usefixtures("tools_present")
+needs_kit = pytest.mark.usefixtures("tools_present")
+
+
+@pytest.fixture
+def tools_present():
+    require_tools()
 
 
 def channel_library():
@@ -536,13 +548,23 @@ def test_cmrr_offset_is_referred_to_the_input_with_its_sign():
 
 # Noise roles
 
-def noise_spectra():
-    return measure.read_raw(CASES / "noise_roles.raw")
+@pytest.fixture(scope="module")
+def noise_raw(tmp_path_factory):
+    # Run the case deck here, because a simulator's raw output is never committed
+    folder = tmp_path_factory.mktemp("noise_roles")
+    shutil.copy(CASES / "noise_roles.sp", folder)
+    subprocess.run(["ngspice", "-b", "noise_roles.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "noise_roles.raw"
 
 
-def test_noise_shares_of_three_parallel_resistors():
+@pytest.fixture
+def noise_spectra(noise_raw):
+    return measure.read_raw(noise_raw)
+
+
+def test_noise_shares_of_three_parallel_resistors(noise_spectra):
     # 10, 20 and 40 kOhm in parallel share the noise power as 4 : 2 : 1
-    found = noise.shares(noise_spectra())
+    found = noise.shares(noise_spectra)
     assert found[("bias", "thermal")] == pytest.approx(4 / 7, abs=1e-4)
     assert found[("load", "thermal")] == pytest.approx(2 / 7, abs=1e-4)
     assert found[("drivers", "thermal")] == pytest.approx(1 / 7, abs=1e-4)
@@ -550,42 +572,32 @@ def test_noise_shares_of_three_parallel_resistors():
     assert sum(found.values()) == pytest.approx(1.0, abs=1e-6)
 
 
-def test_noise_source_outside_every_role_fails():
-    spectra = noise_spectra()
+def test_noise_source_outside_every_role_fails(noise_spectra):
+    spectra = noise_spectra
     spectra["onoise_r.xdut.xspare.r1_thermal"] = spectra.pop("onoise_r.xdut.xload.r1_thermal")
     with pytest.raises(measure.MeasureError, match="no role"):
         noise.shares(spectra)
 
 
-def test_noise_source_of_unknown_kind_fails():
-    spectra = noise_spectra()
+def test_noise_source_of_unknown_kind_fails(noise_spectra):
+    spectra = noise_spectra
     spectra["onoise.m.xdut.xfilter.xint1.xcore.xmip.msky130_fd_pr__nfet_01v8.xyz"] = spectra["onoise_spectrum"]
     with pytest.raises(measure.MeasureError, match="unknown source"):
         noise.shares(spectra)
 
 
-def test_noise_sources_that_miss_part_of_the_output_fail():
-    spectra = noise_spectra()
+def test_noise_sources_that_miss_part_of_the_output_fail(noise_spectra):
+    spectra = noise_spectra
     del spectra["onoise_rtrim0_thermal"]
     with pytest.raises(measure.MeasureError, match="add up"):
         noise.shares(spectra)
 
 
-def test_raw_reader_refuses_a_cut_file(tmp_path):
+def test_raw_reader_refuses_a_cut_file(tmp_path, noise_raw):
     cut = tmp_path / "cut.raw"
-    cut.write_bytes((CASES / "noise_roles.raw").read_bytes()[:-8])
+    cut.write_bytes(noise_raw.read_bytes()[:-8])
     with pytest.raises(measure.MeasureError, match="bytes of data"):
         measure.read_raw(cut)
     with pytest.raises(measure.MeasureError, match="no such file"):
         measure.read_raw(tmp_path / "absent.raw")
 
-
-@needs_ngspice
-def test_noise_case_matches_its_deck(tmp_path):
-    shutil.copy(CASES / "noise_roles.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "noise_roles.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
-    fresh = measure.read_raw(tmp_path / "noise_roles.raw")
-    stored = noise_spectra()
-    assert fresh.keys() == stored.keys()
-    for name in stored:
-        np.testing.assert_allclose(fresh[name], stored[name], rtol=1e-9, atol=1e-30)

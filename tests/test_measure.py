@@ -238,9 +238,9 @@ def test_reader_rejects_backward_scale(tmp_path):
         measure.read_wrdata(path, ["time", "v(a)"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("case", sorted(CASE_DECKS))
 def test_case_matches_its_deck(case, tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = tmp_path / (Path(case).stem + ".sp")
     deck.write_text(CASE_DECKS[case])
     subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True,
