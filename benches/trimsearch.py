@@ -88,8 +88,28 @@ wrdata {data} transimpedance""", conditions)
     return f3db, ripple
 
 
+def forced_code():
+    """The code that a corner's `code` parameter forces, or None; the crossings use it to run the
+    ends of the trim range."""
+    text = os.environ.get("SIGNOFF_CODE")
+    if text is None:
+        return None
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise smallsignal.RunError(f"SIGNOFF_CODE {text!r} is not a code") from None
+    if code not in CODES or code != float(text):
+        raise smallsignal.RunError(f"SIGNOFF_CODE {text!r} is not a code from 0 to 7")
+    return code
+
+
 def search(kind):
     """Run the full or the short search, print what it found, and return the code."""
+    forced = forced_code()
+    if forced is not None:
+        print(f"code = {forced}")
+        print("code_forced = 1")
+        return forced
     found = {}
 
     def cutoff(code):

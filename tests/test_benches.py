@@ -265,6 +265,21 @@ def test_short_search_prints_its_code(fake_signoff, capsys):
     assert len([name for name in decks if name.startswith("search_code") and not name.endswith("_settle")]) == 2
 
 
+def test_forced_code_skips_the_search(fake_signoff, capsys, monkeypatch):
+    _, decks = fake_signoff
+    monkeypatch.setenv("SIGNOFF_CODE", "0")
+    assert trimsearch.search("full") == 0
+    assert "code = 0" in capsys.readouterr().out.splitlines()
+    assert not [name for name in decks if name.startswith("search_code")]
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "2.5", "seven"])
+def test_forced_code_outside_the_range_fails(text, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    with pytest.raises(smallsignal.RunError):
+        trimsearch.forced_code()
+
+
 def test_plain_cells_must_not_repeat_the_netlist(fake_signoff):
     smallsignal.use_plain_cells(["mudif_bias"])
     try:
