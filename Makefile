@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mudif.toml
 JOBS ?= 8
 
-.PHONY: all rtl gmid pytest signoff test typical clean
+.PHONY: all rtl gmid layout pytest signoff test typical clean
 
 all: rtl
 
@@ -15,6 +15,11 @@ rtl: build/rtl/mudif_seq.vvp
 build/rtl/mudif_seq.vvp: rtl/mudif_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Draw the integrator core, and its schematic without the estimated wire loads for LVS
+layout:
+	$(PYTHON) layout/mudif_intcore.py
+	grep -v -i '^c' ip/mudif_intcore.spice > build/layout/mudif_intcore.spice
 
 # Rebuild the gm/ID tables
 gmid:
