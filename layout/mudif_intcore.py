@@ -93,33 +93,37 @@ OUTPUTS = [("pair", "xmoap", "xmoan"), ("pair", "xmoc1p", "xmoc1n"), ("pair", "x
 MIRROR = [("pair", "xmcap", "xmcan"), ("pair", "xmcc1p", "xmcc1n"), ("pair", "xmdp", "xmdn"),
           ("pair", "xmcc2p", "xmcc2n"), ("pair", "xmcbp", "xmcbn")]
 GROUPS = [
-    ("sources", "nwell", [
-        dict(islands=SOURCES, gates=("up", "up"), straps="down", dummy="vdd"),
-        dict(islands=SOURCES, gates=("up", "up"), straps="down", dummy="vdd", swap=True)]),
-    ("clamps", "pwell", [
-        dict(islands=[("chain", "xkp"), ("chain", "xks"), ("chain", "xkn")], gates=("up",), straps="down")]),
     ("input", "pwell", [
         dict(islands=[("pair", "xmip", "xmin")], gates=("up", "down"), straps="up", dummy="vss"),
         dict(islands=[("pair", "xmip", "xmin")], gates=("down", "up"), straps="down", dummy="vss", swap=True)]),
-    ("output", "pwell", [
-        dict(islands=OUTPUTS, gates=("up", "down"), straps="up", dummy="vss"),
-        dict(islands=OUTPUTS, gates=("down", "up"), straps="down", dummy="vss", swap=True)]),
-    ("mirror", "pwell", [
-        dict(islands=MIRROR, gates=("down", "down"), straps="up", dummy="vss"),
-        dict(islands=MIRROR, gates=("up", "up"), straps="down", dummy="vss", swap=True)]),
     ("reset_p", "wells", [
         dict(islands=[("chain", "xripp", "xrinp"), ("chain", "xropp", "xronp"), ("chain", "xrmp")],
              gates=("up",), straps="down")]),
     ("reset_n", "pwell", [
         dict(islands=[("chain", "xrip", "xrin"), ("chain", "xrop", "xron"), ("chain", "xrm")],
              gates=("down",), straps="up")]),
+    ("output", "pwell", [
+        dict(islands=OUTPUTS, gates=("up", "down"), straps="up", dummy="vss"),
+        dict(islands=OUTPUTS, gates=("down", "up"), straps="down", dummy="vss", swap=True)]),
+    ("mirror", "pwell", [
+        dict(islands=MIRROR, gates=("down", "down"), straps="up", dummy="vss"),
+        dict(islands=MIRROR, gates=("up", "up"), straps="down", dummy="vss", swap=True)]),
+    ("sources", "nwell", [
+        dict(islands=SOURCES, gates=("up", "up"), straps="down", dummy="vdd"),
+        dict(islands=SOURCES, gates=("up", "up"), straps="down", dummy="vdd", swap=True)]),
+    ("clamps", "pwell", [
+        dict(islands=[("chain", "xkp"), ("chain", "xks"), ("chain", "xkn")], gates=("up",), straps="down")]),
 ]
 
-# Capacitor arrays from north to south: units per row at most, whether the rows mirror about
-# the middle, and the groups in the order of the first half of the rows
+# The group whose lower channel carries the bottom-plate nets east, below the arrays, to their trunks
+BRIDGE = "clamps"
+
+# Capacitor arrays from north to south, east of the floating-gate risers: units per row at most,
+# whether the rows mirror about the middle (with a dummy row at each end), and the groups in the
+# order of the first half of the rows
 ARRAYS = [
-    ("input", 21, True, ["own_p", "cross_n", "q_n", "own_n", "cross_p", "q_p", "ctl_ip", "ctl_in"]),
-    ("output", 10, True, ["out_p", "out_n", "ctl_op", "ctl_on"]),
+    ("input", 21, True, ["ctl_ip", "own_p", "cross_p", "q_p", "cross_n", "q_n", "own_n", "ctl_in"]),
+    ("output", 10, True, ["ctl_op", "out_p", "out_n", "ctl_on"]),
     ("mirror", 10, False, ["cmff", "ctl_m"]),
 ]
 
@@ -135,15 +139,15 @@ GRID = 5
 CUT = 170
 NODE_END, NODE_MID = 285, 280
 GATE_TO_CUT = 55
-BUS_GAP, BUS_W = 800, 400
+BUS_GAP, PAD_GAP, BUS_W = 350, 800, 400
 ENDCAP = 130
 STRAP = 260
 ISLAND_GAP = 600
 WELL_GAP = 2 * (500 + 410 + 180) + 1270
 RING_W, RING_MARGIN = 410, 600
 TRACK_W, TRACK_PITCH = 300, 600
-TRUNK_W, TRUNK_PITCH = 500, 1000
-RISER_W, RISER_PITCH = 500, 2000
+TRUNK_W, TRUNK_PITCH = 500, 1500
+RISER_W, RISER_PITCH = 500, 3000
 CAP_GAP, ROW_GAP = 840, 1600
 
 
@@ -281,12 +285,19 @@ class Row:
         used = {side for i in self.islands for _, _, side in i.fingers if side}
         assert self.straps not in used or all(net in FLOATING for i in self.islands for _, net, side in i.fingers if side == self.straps), \
             "a contacted gate bus cannot lie on the strap side"
+        # A bus keeps its distance from dummy gate contacts beside the diffusion, and from the ends of
+        # fingers of another gate, which would otherwise couple to it
+        nets = {side: {net for i in self.islands for _, net, s in i.fingers if s == side} for side in ("up", "down")}
+        mixed = len({net for i in self.islands for d, net, _ in i.fingers if d}) > 1
+        self.gap = {side: PAD_GAP if (self.dummy and side == self.straps) or (mixed and nets[side] & FLOATING_SET) else BUS_GAP
+                    for side in ("up", "down")}
         pad = 500 if self.dummy else ENDCAP
-        self.top = self.h + (BUS_GAP + BUS_W if "up" in used else (pad if self.straps == "up" else ENDCAP))
-        self.bottom = -(BUS_GAP + BUS_W if "down" in used else (pad if self.straps == "down" else ENDCAP))
+        self.top = self.h + (self.gap["up"] + BUS_W if "up" in used else (pad if self.straps == "up" else ENDCAP))
+        self.bottom = -(self.gap["down"] + BUS_W if "down" in used else (pad if self.straps == "down" else ENDCAP))
         if self.wells:
             self.top, self.bottom = self.top + 500 + RING_W, self.bottom - 500 - RING_W
         self.bus_nets = {side: {net for i in self.islands for _, net, s in i.fingers if s == side} for side in ("up", "down")}
+        self.floating = any(net in FLOATING for i in self.islands for net in i.nodes + [n for _, n, _ in i.fingers])
 
     def channel_nets(self):
         """{side: nets that reach the channel on that side}."""
@@ -311,6 +322,7 @@ class Row:
 
 
 FLOATING = sorted({top for _, _, _, top, _ in CAPACITORS})
+FLOATING_SET = set(FLOATING)
 
 
 def build(canvas):
@@ -329,47 +341,99 @@ def build(canvas):
     arrays = [plan_array(*array) for array in ARRAYS]
     grouped = {name for _, _, _, names in ARRAYS for name in names}
     assert grouped == {c[0] for c in CAPACITORS}, f"capacitor groups left out of the arrays: {sorted({c[0] for c in CAPACITORS} - grouped)}"
+    east_nets = apart(dict.fromkeys(r["bottom"] for array in arrays for r in array))
 
-    # Count the channels and array rows of each net
+    # Give a west trunk to every net that more than one channel carries
     sites = defaultdict(int)
-    for _, kind, rows in groups:
+    for name, kind, rows in groups:
         for index, row in enumerate(rows):
             nets = row.channel_nets()
             if index == len(rows) - 1 and kind != "wells":
                 assert "down" in nets, "the last row of a group needs a channel below for its ring tie"
                 nets["down"] = list(dict.fromkeys(nets["down"] + [ring_net(kind, rows)]))
-            row.nets = nets
+            row.nets = {side: order_tracks(found) for side, found in nets.items()}
             for found in nets.values():
                 for net in found:
                     sites[net] += 1
-    for array in arrays:
-        for row in array:
-            sites[row["bottom"]] += 1
-    trunks = [net for net in sites if sites[net] > 1 and net not in FLOATING]
-    trunk_x = {net: 600 + i * TRUNK_PITCH for i, net in enumerate(trunks)}
+        if name == BRIDGE:
+            missing = set(east_nets) - set(rows[-1].nets["down"]) - {None}
+            assert not missing, f"the bridge channel lacks {sorted(missing)}"
+    trunks = apart([net for net in sites if sites[net] > 1 and net not in FLOATING])
+    trunk_x = {net: 600 + i * TRUNK_PITCH for i, net in enumerate(trunks) if net}
     x0 = 600 + len(trunks) * TRUNK_PITCH + 2500
 
-    # Place rows and arrays from the west
-    east = x0
-    for _, kind, rows in groups:
+    # Align the groups that hold floating gates on the east, against the risers
+    widths = {}
+    for name, kind, rows in groups:
         inset = 0 if kind == "wells" else RING_W + RING_MARGIN
         for row in rows:
-            row.place_x(x0 + inset)
-        east = max(east, max(row.x1 for row in rows) + inset)
-    for array in arrays:
-        east = max(east, place_array(array, x0))
-    riser_x = {net: east + 2000 + i * RISER_PITCH for i, net in enumerate(FLOATING)}
-
-    router = Router(canvas, trunk_x, riser_x, x_west=0)
-    y = 0
+            row.place_x(inset)
+        widths[name] = max(row.x1 for row in rows) + inset
+    x1 = x0 + max(widths.values())
     for name, kind, rows in groups:
-        print(f"drawing {name}")
-        y = draw_group(canvas, router, kind, rows, y) - 1500
+        inset = 0 if kind == "wells" else RING_W + RING_MARGIN
+        start = x1 - widths[name] if any(row.floating for row in rows) else x0
+        for row in rows:
+            row.place_x(start + inset)
+    # The gates of the northern arrays get the eastern risers, so that few array stubs pass a riser
+    gates = list(dict.fromkeys(r["top"] for array in arrays for r in array if r["top"]))[::-1]
+    riser_x = {net: x1 + 2000 + i * RISER_PITCH for i, net in enumerate(gates)}
+    east = max(riser_x.values()) + 2500
     for array in arrays:
-        print(f"drawing array {array[0]['array']}")
-        y = draw_array(canvas, router, array, y) - 2500
+        east = max(east, place_array(array, east_start(riser_x)))
+    east_x = {net: east + 2000 + i * TRUNK_PITCH for i, net in enumerate(east_nets) if net}
+
+    router = Router(canvas, trunk_x, riser_x, east_x)
+    y, floor = 0, None
+    for name, kind, rows in groups:
+        if name == BRIDGE:
+            floor = 0
+            for array in arrays:
+                print(f"drawing array {array[0]['array']}")
+                floor = draw_array(canvas, router, array, floor) - 2500
+        else:
+            assert floor is None or not any(row.floating for row in rows), "floating-gate groups must lie north of the bridge"
+        print(f"drawing {name}")
+        y = draw_group(canvas, router, kind, rows, y, floor=floor if name == BRIDGE else None) - 1500
     router.finish()
     return devices
+
+
+def east_start(riser_x):
+    return max(riser_x.values()) + 2500
+
+
+def partner(net):
+    return net[:-1] + {"p": "n", "n": "p"}[net[-1]] if net and net[-1] in "pn" else None
+
+
+def apart(nets):
+    """The nets with one other net, or else an empty slot (None), between the halves of each
+    differential pair: the halves then run alike lengths without facing each other."""
+    nets = list(nets)
+    pairs = [net for net in nets if net[-1:] == "p" and partner(net) in nets]
+    single = [net for net in nets if net not in pairs and partner(net) not in pairs]
+    order = []
+    for net in pairs:
+        order += [net, single.pop(0) if single else None, partner(net)]
+    return order + single
+
+
+def order_tracks(nets):
+    """Keep floating-gate tracks apart: a quiet net or an empty track between any two."""
+    floating = [net for net in apart([net for net in nets if net in FLOATING]) if net]
+    others = apart([net for net in nets if net not in FLOATING])
+    if not floating:
+        return others
+    order = []
+    while floating or others:
+        if floating:
+            order.append(floating.pop(0))
+        if others:
+            order.append(others.pop(0))
+        elif floating:
+            order.append(None)
+    return order
 
 
 def ring_net(kind, rows):
@@ -377,56 +441,81 @@ def ring_net(kind, rows):
 
 
 class Router:
-    """Tracks on met2, trunks on met3 to the west, floating-gate risers on met4 to the east."""
+    """Tracks on met2; trunks on met3 to the west, and east of the arrays for their bottom plates;
+    floating-gate risers on met4 between the transistors and the arrays."""
 
-    def __init__(self, canvas, trunk_x, riser_x, x_west):
-        self.canvas, self.trunk_x, self.riser_x, self.x_west = canvas, trunk_x, riser_x, x_west
+    def __init__(self, canvas, trunk_x, riser_x, east_x):
+        self.canvas, self.trunk_x, self.riser_x, self.east_x = canvas, trunk_x, riser_x, east_x
         self.trunk_y = defaultdict(list)
+        self.east_y = defaultdict(list)
         self.riser_y = defaultdict(list)
+        self.occupied = defaultdict(set)
         self.labelled = set()
 
-    def track(self, net, y, xs):
+    def track(self, net, y, xs, bridge=False):
         c = self.canvas
         if net in FLOATING:
-            x_end = self.riser_x[net]
-            c.rect(MET2, min(xs) - 300, y - TRACK_W // 2, x_end + 300, y + TRACK_W // 2)
-            self.rise(net, x_end, y)
-        elif net in self.trunk_x:
-            x_end = self.trunk_x[net]
-            c.rect(MET2, x_end - 300, y - TRACK_W // 2, max(xs) + 300, y + TRACK_W // 2)
-            c.centred(VIA2, x_end, y, 200, 200)
+            self.floating(net, min(xs), y)
+            return
+        west, east = min(xs), max(xs)
+        if bridge and net in self.east_x:
+            east = self.east_x[net]
+            c.centred(VIA2, east, y, 200, 200)
+            self.east_y[net].append(y)
+        if net in self.trunk_x:
+            west = self.trunk_x[net]
+            c.centred(VIA2, west, y, 200, 200)
             self.trunk_y[net].append(y)
         else:
-            c.rect(MET2, self.x_west, y - TRACK_W // 2, max(xs) + 300, y + TRACK_W // 2)
+            west = 0
             if net not in self.labelled:
-                c.label(MET2, net, self.x_west + 200, y)
+                c.label(MET2, net, 200, y)
                 self.labelled.add(net)
+        c.rect(MET2, west - 300, y - TRACK_W // 2, east + 300, y + TRACK_W // 2)
+
+    def plate(self, net, x, y):
+        """A bottom plate: met2 from x east to the net's trunk beyond the arrays."""
+        c = self.canvas
+        east = self.east_x[net]
+        c.rect(MET2, x - 300, y - TRACK_W // 2, east + 300, y + TRACK_W // 2)
+        c.centred(VIA2, east, y, 200, 200)
+        self.east_y[net].append(y)
+
+    def crossed(self, net, x):
+        """The risers that a stub from x to the net's riser reaches."""
+        riser = self.riser_x[net]
+        return [r for r in self.riser_x.values() if min(x, riser) <= r <= max(x, riser)]
+
+    def clear(self, net, x, y):
+        """The highest y at or below y where a stub from x meets no other stub on any riser it reaches."""
+        while any(abs(y - other) < 900 for r in self.crossed(net, x) for other in self.occupied[r]):
+            y -= GRID * 20
+        return y
 
     def floating(self, net, x, y):
-        """A met2 stub from x east to the net's riser."""
-        self.canvas.rect(MET2, x - 300, y - TRACK_W // 2, self.riser_x[net] + 300, y + TRACK_W // 2)
-        self.rise(net, self.riser_x[net], y)
-
-    def rise(self, net, x, y):
+        """A met2 stub from x to the net's riser."""
+        for r in self.crossed(net, x):
+            self.occupied[r].add(y)
+        riser = self.riser_x[net]
+        self.canvas.rect(MET2, min(x, riser) - 300, y - TRACK_W // 2, max(x, riser) + 300, y + TRACK_W // 2)
         c = self.canvas
-        c.centred(VIA2, x, y, 200, 200)
-        c.centred(MET3, x, y, 600, 600)
-        c.centred(VIA3, x, y, 200, 200)
+        c.centred(VIA2, riser, y, 200, 200)
+        c.centred(MET3, riser, y, 600, 600)
+        c.centred(VIA3, riser, y, 200, 200)
         self.riser_y[net].append(y)
 
     def finish(self):
         c = self.canvas
-        for net, ys in self.trunk_y.items():
-            x = self.trunk_x[net]
-            c.rect(MET3, x - TRUNK_W // 2, min(ys) - 400, x + TRUNK_W // 2, max(ys) + 400)
-            c.label(MET3, net, x, max(ys) + 200)
-        for net, ys in self.riser_y.items():
-            x = self.riser_x[net]
-            c.rect(MET4, x - RISER_W // 2, min(ys) - 400, x + RISER_W // 2, max(ys) + 400)
-            c.label(MET4, net, x, max(ys) + 200)
+        for trunks, xs, layer in ((self.trunk_y, self.trunk_x, MET3), (self.east_y, self.east_x, MET3), (self.riser_y, self.riser_x, MET4)):
+            for net, ys in trunks.items():
+                x = xs[net]
+                width = RISER_W if layer == MET4 else TRUNK_W
+                c.rect(layer, x - width // 2, min(ys) - 400, x + width // 2, max(ys) + 400)
+                if trunks is not self.east_y:
+                    c.label(layer, net, x, max(ys) + 200)
 
 
-def draw_group(c, router, kind, rows, y_top):
+def draw_group(c, router, kind, rows, y_top, floor=None):
     """Stack the rows of one group below y_top with their channels; return the bottom."""
     straps = {index: [] for index in range(len(rows))}
     channels = []
@@ -453,7 +542,7 @@ def draw_group(c, router, kind, rows, y_top):
         placed.append(y0)
         y = y0 + row.bottom
     ring_bottom = y - (RING_W + RING_MARGIN if kind != "wells" else 0)
-    y = ring_bottom - 300
+    y = ring_bottom - 300 if floor is None else min(ring_bottom - 300, floor)
     if "down" in last.nets:
         y = channel(channels, last.nets["down"], y, len(rows) - 1, "down")
 
@@ -468,6 +557,8 @@ def draw_group(c, router, kind, rows, y_top):
             c.rect(LVTN, x0 + RING_W + 300, ring_bottom + RING_W + 300, x1 - RING_W - 300, ring_top - RING_W - 300)
     for (index, side), (nets, ys) in channels_by_key(channels).items():
         for net, y_track in zip(nets, ys):
+            if net is None:
+                continue
             points = [x for x, y_from, s, n in straps[index] if s == side and n == net]
             for x, y_from, s, n in straps[index]:
                 if s == side and n == net:
@@ -475,7 +566,7 @@ def draw_group(c, router, kind, rows, y_top):
                     c.rect(MET1, x - STRAP // 2, y_from, x + STRAP // 2, end)
                     c.centred(VIA1, x, y_track, 150, 150)
             if points:
-                router.track(net, y_track, points)
+                router.track(net, y_track, points, bridge=floor is not None and index == len(rows) - 1 and side == "down")
     return y
 
 
@@ -520,7 +611,8 @@ def draw_row(c, router, row, y0, straps):
     implant = NSDM if nfet else PSDM
     if not row.wells:
         c.rect(implant, row.islands[0].x0 - 125, y0 - 125, row.content + 125, y0 + row.h + 125)
-    bus = {"up": (y0 + row.h + BUS_GAP, y0 + row.h + BUS_GAP + BUS_W), "down": (y0 - BUS_GAP - BUS_W, y0 - BUS_GAP)}
+    bus = {"up": (y0 + row.h + row.gap["up"], y0 + row.h + row.gap["up"] + BUS_W),
+           "down": (y0 - row.gap["down"] - BUS_W, y0 - row.gap["down"])}
     floating = defaultdict(list)
     for island in row.islands:
         yb = y0 + down((row.h - island.w) // 2)
@@ -630,6 +722,9 @@ def plan_array(name, per_row, mirror, names):
             halves.append([(sizes[2 * i], sizes[2 * i + 1], unit, top, bottom) for i in range(pairs)])
         first = [pair for rounds in zip_longest(halves) for pair in rounds]
         rows = [(a, u, t, b) for a, _, u, t, b in first] + [(s, u, t, b) for _, s, u, t, b in reversed(first)]
+        # Close the array with a dummy row at each end, its top plate tied to its own bottom plate
+        widest = max(rows, key=lambda row: row[0] * row[1])
+        rows = [(widest[0], widest[1], None, "vss")] + rows + [(widest[0], widest[1], None, "vss")]
     else:
         for (unit, top, bottom), entry in groups.items():
             count = math.ceil(entry["count"] / per_row)
@@ -642,44 +737,53 @@ def zip_longest(lists):
         yield [items[i] for items in lists if i < len(items)]
 
 
-def place_array(rows, x0):
+def place_array(rows, x_west):
+    """Centre the rows; each top plate drops to met2 on the west, each bottom plate leaves on the east."""
     width = max(r["units"] * r["unit"] + (r["units"] - 1) * CAP_GAP for r in rows)
-    middle = x0 + 1000 + down(width // 2)
-    east = x0
+    middle = x_west + 2100 + down(width // 2)
+    east = x_west
     for r in rows:
         span = r["units"] * r["unit"] + (r["units"] - 1) * CAP_GAP
         r["x0"] = middle - down(span // 2)
         r["x1"] = r["x0"] + span
-        r["drop"] = r["x1"] + 1800
-        east = max(east, r["drop"] + 300)
+        r["drop"] = x_west + 300
+        east = max(east, r["x1"] + 1000)
     return east
 
 
 def draw_array(c, router, rows, y_top):
-    """Rows of unit capacitors: bottom plates on met3 to the west, top plates on met4 to the east."""
+    """Rows of unit capacitors, stacked below y_top; return the bottom."""
     y = y_top
     for r in rows:
         u = r["unit"]
         yc = y - u // 2 - 140
+        if r["top"]:
+            yc = router.clear(r["top"], r["drop"], yc)
         vias = 2 if u < 3000 else 3
+        span = (vias - 1) * 400
         for i in range(r["units"]):
             x = r["x0"] + i * (u + CAP_GAP)
             c.rect(CAPM, x, yc - u // 2, x + u, yc - u // 2 + u)
-            pitch = 400
-            span = (vias - 1) * pitch
             for a in range(vias):
                 for b in range(vias):
-                    c.centred(VIA3, x + u // 2 - span // 2 + a * pitch, yc - span // 2 + b * pitch, 200, 200)
+                    c.centred(VIA3, x + u // 2 - span // 2 + a * 400, yc - span // 2 + b * 400, 200, 200)
             c.centred(MET4, x + u // 2, yc, span + 400, span + 400)
-        c.rect(MET3, r["x0"] - 1000, yc - u // 2 - 140, r["x1"] + 140, yc - u // 2 + u + 140)
-        c.centred(VIA2, r["x0"] - 550, yc, 200, 200)
-        router.track(r["bottom"], yc, [r["x0"] - 550])
-        c.rect(MET4, r["x0"] + u // 2, yc - 150, r["drop"] + 300, yc + 150)
-        c.centred(VIA3, r["drop"], yc, 200, 200)
-        c.centred(MET4, r["drop"], yc, 600, 600)
-        c.centred(MET3, r["drop"], yc, 600, 600)
-        c.centred(VIA2, r["drop"], yc, 200, 200)
-        router.floating(r["top"], r["drop"], yc)
+        tie = r["x1"] + 550
+        c.rect(MET3, r["x0"] - 140, yc - u // 2 - 140, r["x1"] + 1000, yc - u // 2 + u + 140)
+        c.centred(VIA2, tie, yc, 200, 200)
+        router.plate(r["bottom"], tie, yc)
+        last = r["x1"] - u // 2
+        if r["top"] is None:
+            c.rect(MET4, r["x0"] + u // 2, yc - 150, tie + 200, yc + 150)
+            c.centred(MET4, tie, yc, 400, 400)
+            c.centred(VIA3, tie, yc, 200, 200)
+        else:
+            c.rect(MET4, r["drop"] - 300, yc - 150, last, yc + 150)
+            c.centred(MET4, r["drop"], yc, 600, 600)
+            c.centred(VIA3, r["drop"], yc, 200, 200)
+            c.centred(MET3, r["drop"], yc, 600, 600)
+            c.centred(VIA2, r["drop"], yc, 200, 200)
+            router.floating(r["top"], r["drop"], yc)
         y = yc - u // 2 - 140 - ROW_GAP + 280
     return y
 
