@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mudif.toml
 JOBS ?= 8
 
-.PHONY: all rtl gmid layout pytest signoff test typical clean
+.PHONY: all rtl gmid layout layout_png pytest signoff test typical clean
 
 all: rtl
 
@@ -21,6 +21,10 @@ layout:
 	$(PYTHON) layout/mudif_intcore.py
 	grep -v -i '^c' ip/mudif_intcore.spice > build/layout/mudif_intcore.spice
 
+# Redraw the committed picture of the core
+layout_png: layout
+	klayout -zz -r layout/mudif_intcore_png.py
+
 # Rebuild the gm/ID tables
 gmid:
 	$(PYTHON) tools/gmid/sweep.py
@@ -28,8 +32,9 @@ gmid:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/mudif_intcore.toml -j $(JOBS)
 
 # Run every test and the whole sign-off
 test: rtl pytest signoff

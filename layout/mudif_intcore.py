@@ -143,8 +143,8 @@ BUS_GAP, PAD_GAP, BUS_W = 350, 800, 400
 ENDCAP = 130
 STRAP = 260
 ISLAND_GAP = 600
-WELL_GAP = 2 * (500 + 410 + 180) + 1270
-RING_W, RING_MARGIN = 410, 600
+RING_W, RING_MARGIN, WELL_MARGIN = 410, 600, 500
+WELL_GAP = 2 * (WELL_MARGIN + RING_W + 180) + 1270
 TRACK_W, TRACK_PITCH = 300, 600
 TRUNK_W, TRUNK_PITCH = 500, 1500
 RISER_W, RISER_PITCH = 500, 3000
@@ -289,14 +289,14 @@ class Row:
         # fingers of another gate, which would otherwise couple to it
         nets = {side: {net for i in self.islands for _, net, s in i.fingers if s == side} for side in ("up", "down")}
         mixed = len({net for i in self.islands for d, net, _ in i.fingers if d}) > 1
-        self.gap = {side: PAD_GAP if (self.dummy and side == self.straps) or (mixed and nets[side] & FLOATING_SET) else BUS_GAP
+        self.gap = {side: PAD_GAP if (self.dummy and side == self.straps) or (mixed and nets[side] & FLOATING) else BUS_GAP
                     for side in ("up", "down")}
         pad = 500 if self.dummy else ENDCAP
         self.top = self.h + (self.gap["up"] + BUS_W if "up" in used else (pad if self.straps == "up" else ENDCAP))
         self.bottom = -(self.gap["down"] + BUS_W if "down" in used else (pad if self.straps == "down" else ENDCAP))
         if self.wells:
-            self.top, self.bottom = self.top + 500 + RING_W, self.bottom - 500 - RING_W
-        self.bus_nets = {side: {net for i in self.islands for _, net, s in i.fingers if s == side} for side in ("up", "down")}
+            self.top, self.bottom = self.top + WELL_MARGIN + RING_W, self.bottom - WELL_MARGIN - RING_W
+        self.bus_nets = nets
         self.floating = any(net in FLOATING for i in self.islands for net in i.nodes + [n for _, n, _ in i.fingers])
 
     def channel_nets(self):
@@ -310,7 +310,7 @@ class Row:
         return {side: list(dict.fromkeys(found)) for side, found in nets.items() if found}
 
     def place_x(self, x0):
-        x = x0 + (500 + RING_W if self.wells else 0)
+        x = x0 + (WELL_MARGIN + RING_W if self.wells else 0)
         for island in self.islands:
             island.place(x)
             x = island.x1 + (WELL_GAP if self.wells else ISLAND_GAP)
@@ -318,14 +318,14 @@ class Row:
         self.content = self.islands[-1].x1
         floating = any(net in FLOATING for i in self.islands for _, net, side in i.fingers if side)
         self.pad = (self.content + 300, self.content + 800) if floating else None
-        self.x1 = (self.pad[1] if floating else self.content) + (500 + RING_W if self.wells else 0)
+        self.x1 = (self.pad[1] if floating else self.content) + (WELL_MARGIN + RING_W if self.wells else 0)
 
 
-FLOATING = sorted({top for _, _, _, top, _ in CAPACITORS})
-FLOATING_SET = set(FLOATING)
+FLOATING = {top for _, _, _, top, _ in CAPACITORS}
 
 
 def build(canvas):
+    # Split every device over the rows of its group
     devices = {row[0]: Device(*row) for row in DEVICES}
     groups = []
     for name, kind, specs in GROUPS:
@@ -338,6 +338,7 @@ def build(canvas):
     placed = {name for _, _, specs in GROUPS for spec in specs for _, *names in spec["islands"] for name in names}
     assert placed == set(devices), f"devices left out of the floorplan: {sorted(set(devices) - placed)}"
 
+    # Lay out the capacitor rows
     arrays = [plan_array(*array) for array in ARRAYS]
     grouped = {name for _, _, _, names in ARRAYS for name in names}
     assert grouped == {c[0] for c in CAPACITORS}, f"capacitor groups left out of the arrays: {sorted({c[0] for c in CAPACITORS} - grouped)}"
@@ -378,11 +379,12 @@ def build(canvas):
     # The gates of the northern arrays get the eastern risers, so that few array stubs pass a riser
     gates = list(dict.fromkeys(r["top"] for array in arrays for r in array if r["top"]))[::-1]
     riser_x = {net: x1 + 2000 + i * RISER_PITCH for i, net in enumerate(gates)}
-    east = max(riser_x.values()) + 2500
+    west = east = max(riser_x.values()) + 2500
     for array in arrays:
-        east = max(east, place_array(array, east_start(riser_x)))
+        east = max(east, place_array(array, west))
     east_x = {net: east + 2000 + i * TRUNK_PITCH for i, net in enumerate(east_nets) if net}
 
+    # Draw from the north; the arrays go in before the bridge, which must pass below them
     router = Router(canvas, trunk_x, riser_x, east_x)
     y, floor = 0, None
     for name, kind, rows in groups:
@@ -397,10 +399,6 @@ def build(canvas):
         y = draw_group(canvas, router, kind, rows, y, floor=floor if name == BRIDGE else None) - 1500
     router.finish()
     return devices
-
-
-def east_start(riser_x):
-    return max(riser_x.values()) + 2500
 
 
 def partner(net):
@@ -486,19 +484,24 @@ class Router:
         riser = self.riser_x[net]
         return [r for r in self.riser_x.values() if min(x, riser) <= r <= max(x, riser)]
 
+    def near(self, net, x, y):
+        """Whether a stub from x at y would come within 0.9 um of another stub on a riser that it reaches."""
+        return any(abs(y - other) < 900 and (other, owner) != (y, net) for r in self.crossed(net, x) for other, owner in self.occupied[r])
+
     def clear(self, net, x, y):
-        """The highest y at or below y where a stub from x meets no other stub on any riser it reaches."""
-        while any(abs(y - other) < 900 for r in self.crossed(net, x) for other in self.occupied[r]):
+        """The highest y at or below y where a stub from x keeps clear of the others."""
+        while self.near(net, x, y):
             y -= GRID * 20
         return y
 
     def floating(self, net, x, y):
         """A met2 stub from x to the net's riser."""
+        assert not self.near(net, x, y), f"the {net} stub at y = {y / 1000} um runs into another on the risers"
         for r in self.crossed(net, x):
-            self.occupied[r].add(y)
+            self.occupied[r].add((y, net))
         riser = self.riser_x[net]
-        self.canvas.rect(MET2, min(x, riser) - 300, y - TRACK_W // 2, max(x, riser) + 300, y + TRACK_W // 2)
         c = self.canvas
+        c.rect(MET2, min(x, riser) - 300, y - TRACK_W // 2, max(x, riser) + 300, y + TRACK_W // 2)
         c.centred(VIA2, riser, y, 200, 200)
         c.centred(MET3, riser, y, 600, 600)
         c.centred(VIA3, riser, y, 200, 200)
@@ -517,8 +520,9 @@ class Router:
 
 def draw_group(c, router, kind, rows, y_top, floor=None):
     """Stack the rows of one group below y_top with their channels; return the bottom."""
+    # Stack channels and rows, merging the buses that two rows share
     straps = {index: [] for index in range(len(rows))}
-    channels = []
+    channels = {}
     y = y_top
     first, last = rows[0], rows[-1]
     if "up" in first.nets:
@@ -546,6 +550,7 @@ def draw_group(c, router, kind, rows, y_top, floor=None):
     if "down" in last.nets:
         y = channel(channels, last.nets["down"], y, len(rows) - 1, "down")
 
+    # Draw the rows, then the ring around them
     for index, (row, y0) in enumerate(zip(rows, placed)):
         draw_row(c, router, row, y0, straps[index])
     if kind != "wells":
@@ -555,7 +560,8 @@ def draw_group(c, router, kind, rows, y_top, floor=None):
         ring(c, kind, x0, ring_bottom, x1, ring_top, net, straps[len(rows) - 1], "down")
         if any(d.model.endswith("lvt") for row in rows for i in row.islands for d, _, _ in i.fingers if d):
             c.rect(LVTN, x0 + RING_W + 300, ring_bottom + RING_W + 300, x1 - RING_W - 300, ring_top - RING_W - 300)
-    for (index, side), (nets, ys) in channels_by_key(channels).items():
+    # Strap every node to its track and run the tracks out
+    for (index, side), (nets, ys) in channels.items():
         for net, y_track in zip(nets, ys):
             if net is None:
                 continue
@@ -576,12 +582,8 @@ def channel(channels, nets, y, index, side):
     ys = [y - 450 - i * TRACK_PITCH for i in range(len(nets))]
     if side == "up":
         ys = ys[::-1]
-    channels.append(((index, side), nets, ys))
+    channels[index, side] = nets, ys
     return y - height
-
-
-def channels_by_key(channels):
-    return {key: (nets, ys) for key, nets, ys in channels}
 
 
 def ring(c, kind, x0, y0, x1, y1, net, straps, side):
@@ -701,7 +703,7 @@ def gate_contact(c, x, y, side, net, straps):
 
 def well_ring(c, island, row, y0, straps):
     """An n-well of its own for one island, tapped to the island's body net."""
-    x0, x1 = island.x0 - 500 - RING_W, island.x1 + 500 + RING_W
+    x0, x1 = island.x0 - WELL_MARGIN - RING_W, island.x1 + WELL_MARGIN + RING_W
     yb, yt = y0 + row.bottom, y0 + row.top
     ring(c, "nwell", x0, yb, x1, yt, island.well, straps, row.straps)
 
@@ -759,6 +761,8 @@ def draw_array(c, router, rows, y_top):
         yc = y - u // 2 - 140
         if r["top"]:
             yc = router.clear(r["top"], r["drop"], yc)
+
+        # Draw the units with their top-plate contacts
         vias = 2 if u < 3000 else 3
         span = (vias - 1) * 400
         for i in range(r["units"]):
@@ -768,11 +772,13 @@ def draw_array(c, router, rows, y_top):
                 for b in range(vias):
                     c.centred(VIA3, x + u // 2 - span // 2 + a * 400, yc - span // 2 + b * 400, 200, 200)
             c.centred(MET4, x + u // 2, yc, span + 400, span + 400)
+
+        # Run the bottom plate east and the top plate west
         tie = r["x1"] + 550
         c.rect(MET3, r["x0"] - 140, yc - u // 2 - 140, r["x1"] + 1000, yc - u // 2 + u + 140)
         c.centred(VIA2, tie, yc, 200, 200)
         router.plate(r["bottom"], tie, yc)
-        last = r["x1"] - u // 2
+        last = r["x0"] + (r["units"] - 1) * (u + CAP_GAP) + u // 2
         if r["top"] is None:
             c.rect(MET4, r["x0"] + u // 2, yc - 150, tie + 200, yc + 150)
             c.centred(MET4, tie, yc, 400, 400)

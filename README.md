@@ -24,7 +24,8 @@ floating gate to its level for 16 clock cycles, releases the node clamps and rai
 Every figure below comes from one `signoff run signoff/mudif.toml -j 8` of the schematic, with
 estimated wire loads, at the corners of `signoff/mudif.limits.toml` (tt: 1.5 V, 27 C; ss_cold:
 ss, 1.425 V, -20 C, high resistors and capacitors; ff_hot: ff, 1.575 V, 85 C, low resistors and
-capacitors). No block is drawn yet, so nothing here is from an extracted layout.
+capacitors). The integrator core is drawn and passes DRC and LVS, but no figure here is from its
+extracted layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -49,7 +50,8 @@ which CI prints.
 
 You need `signoff`, the project's sign-off command, which judges every row against the locked
 limits. It is a tool that this project needs and does not contain. You also need ngspice 45,
-Icarus Verilog 13, Python 3.11 with numpy and pytest, and the sky130A kit under `$PDK_ROOT`.
+Icarus Verilog 13, Python 3.11 with numpy, pytest and gdstk, Magic, netgen and KLayout (for the
+drawn core's DRC and LVS), and the sky130A kit under `$PDK_ROOT`.
 
 To run the channel at the typical corner and print its main figures:
 
@@ -57,7 +59,14 @@ To run the channel at the typical corner and print its main figures:
 make typical
 ```
 
-To pass the tests (the measurement tests, then the whole sign-off at every corner):
+To draw the integrator core into `build/layout/mudif_intcore.gds`:
+
+```
+make layout
+```
+
+To pass the tests (the measurement tests, then the whole sign-off at every corner, of the channel
+and of the drawn core):
 
 ```
 make test
@@ -93,6 +102,7 @@ takes effect at the next wake.
 | `rtl/` | the sequencer, `mudif_seq.sv` |
 | `benches/` | ngspice decks and command benches, one a row, and the measurement code |
 | `tools/gmid/` | gm/ID sweeps and their tables (`make gmid`), from which the devices are sized |
+| `layout/` | the script that draws `mudif_intcore` (`make layout`), and the one that redraws `doc/mudif_intcore.png` (`make layout_png`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs, and the planted faults |
 | `doc/` | the design review and the design notes |
