@@ -99,3 +99,36 @@ Trim range at the slow corner
 At ss_cold the untrimmed cutoff is 3.59 MHz, and the search at 27 C and 1.5 V picks code 7, the
 top of the range, which gives only 3.82 MHz at -20 C and 1.425 V (``cutoff`` bench). This is open
 and stands in ``signoff/pending``.
+
+Wire loads refused by LVS
+-------------------------
+
+The estimated wire loads at the end of ``ip/mudif_intcore.spice`` are ideal capacitors, and
+signoff's LVS refuses a schematic that holds ideal elements. ``make layout`` writes a copy of the
+schematic without them to ``build/layout/mudif_intcore.spice``, and ``signoff/mudif_intcore.toml``
+compares the layout with that copy. The copy goes once the schematic drops its wire loads.
+
+Floating-gate wiring of the first floorplan
+-------------------------------------------
+
+The first floorplan put the capacitor arrays south of the transistors, with the floating-gate
+risers east of the widest group. Every gate then ran a met2 stub of about 40 um from each array
+row to its riser, and the narrow input-pair group ran its gate stubs 70 um across. Magic found
+112 fF of wiring on ``fgip`` against the 4 fF estimate, and 23.7 fF between ``fgip`` and ``fgin``.
+The arrays now sit east of the risers, and every group that holds a floating gate is aligned
+against them, so no gate stub is longer than a few um. Floating-gate tracks in a channel have a
+level or an empty track between them, and the rows of one gate lie next to each other in the
+input array. The figures are now 61.6 fF and 5.9 fF (``signoff extract``, capacitance only).
+
+The move lengthened the node wiring, and ``inp`` and ``inn`` first coupled by 74 fF, because the
+halves of each differential pair ran on neighbouring trunks and tracks. Each pair now has another
+net or an empty track between its halves, which gives 32.3 fF.
+
+Floating-gate stubs meeting on a riser
+--------------------------------------
+
+With the arrays east of the risers, gate stubs reach the risers from both sides, and a stub from
+an array row shorted ``fgin`` to ``fgip`` and ``fgop`` where it passed a riser at the height of a
+stub from the other side (LVS, first run of this floorplan). The risers of the northern arrays'
+gates now lie furthest east, every stub marks the risers that it reaches, and an array row moves
+south until its stub keeps 0.9 um from every other stub on those risers.
