@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mudif.toml
 JOBS ?= 8
 
-.PHONY: all rtl gmid pytest signoff test typical trim-table crossings clean
+.PHONY: all rtl gmid layout layout_png pytest signoff test typical trim-table crossings clean
 
-all: rtl
+all: rtl layout
 
 # Compile the sequencer for d_cosim
 rtl: build/rtl/mudif_seq.vvp
@@ -16,6 +16,14 @@ build/rtl/mudif_seq.vvp: rtl/mudif_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# Draw the integrator core
+layout:
+	$(PYTHON) layout/mudif_intcore.py
+
+# Redraw the committed picture of the core
+layout_png: layout
+	klayout -zz -r layout/mudif_intcore_png.py
+
 # Rebuild the gm/ID tables
 gmid:
 	$(PYTHON) tools/gmid/sweep.py
@@ -23,25 +31,26 @@ gmid:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/mudif_intcore.toml -j $(JOBS)
 
 # Run every test and the whole sign-off
 test: rtl pytest signoff
 
 # Run the channel at the typical corner and print its main figures
-typical: rtl
+typical: rtl layout
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt
 	$(SIGNOFF) sim $(CONFIG) cutoff --corner tt
 
 # Record the untrimmed spread and the drift at a fixed code (doc/trim_table.rst)
-trim-table: rtl
+trim-table: rtl layout
 	$(PYTHON) tools/trim/table.py
 
 # Run each block's shortest bench at the crossings (doc/crossings.rst)
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) tools/crossings/run.py
 
 clean:

@@ -304,22 +304,4 @@ xks vs clamp vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xkpp inp clampb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half
 xkpn inn clampb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half
 
-* wire loads, estimated
-cbpp inp vss 30f
-cbpn inn vss 30f
-cbps vs vss 25f
-cwp inp vss 20f
-cwn inn vss 20f
-cws vs vss 10f
-cwfip fgip vss 4f
-cwfin fgin vss 4f
-cwfop fgop vss 4f
-cwfon fgon vss 4f
-cwfm fgm vss 6f
-cwoap oap vss 10f
-cwoan oan vss 10f
-cwobp obp vss 10f
-cwobn obn vss 10f
-cwocp ocp vss 10f
-cwocn ocn vss 10f
 .ends mudif_intcore
