@@ -4,34 +4,58 @@ import netlist
 
 CORE = "mudif_intcore"
 
-# Every MOSFET of mudif_intcore, each in exactly one role
-CORE_ROLES = {
-    "input_pair": ["xmip", "xmin"],
-    "input_sources": ["xmsip", "xmsin"],
-    "output_devices": ["xmoap", "xmoan", "xmobp", "xmobn", "xmoc1p", "xmoc1n", "xmoc2p", "xmoc2n"],
-    "cmff_copies": ["xmcap", "xmcan", "xmcbp", "xmcbn", "xmcc1p", "xmcc1n", "xmcc2p", "xmcc2n"],
-    "cmff_diodes_sense": ["xmdp", "xmdn", "xmosp", "xmosn"],
-    # xmss feeds the sense node as the drain sources feed the outputs
-    "drain_sources": ["xmsap", "xmsan", "xmsbp", "xmsbn", "xmsc1p", "xmsc1n", "xmsc2p", "xmsc2n", "xmss"],
-    "switches": ["xrip", "xrin", "xripp", "xrinp", "xrop", "xron", "xropp", "xronp", "xrm", "xrmp",
-                 "xkp", "xkn", "xks", "xkpp", "xkpn"],
-}
+ROLES = ["input_pair", "input_sources", "output_devices", "cmff_copies", "cmff_diodes_sense",
+         "drain_sources", "switches", "dummies"]
+SWITCH_GATES = {"fgrst", "fgrstb", "clamp", "clampb"}
+SOURCE_GATES = {"vbp", "vbpc"}
+NODES = {"inp", "inn"}
 
-def role_of(name):
-    roles = [role for role, names in CORE_ROLES.items() if name in names]
-    if len(roles) != 1:
-        raise netlist.NetlistError(f"core device {name} is in {len(roles)} roles, not one")
-    return roles[0]
+# The roles follow from each device's wiring, not its name, because an extracted layout
+# renames its devices, splits them into fingers and swaps drain and source freely.
+
+
+def role(element):
+    """The role of one kit MOSFET of the core, from its terminals; a device that fits no role
+    raises."""
+    if not netlist.kit_device(element) or len(element.nodes) < 4:
+        raise netlist.NetlistError(f"{element.name} is not a kit MOSFET of {CORE}")
+    drain, gate, source = element.nodes[:3]
+    channel = {drain, source}
+    pfet = "pfet" in element.model
+
+    # Check the wiring, most specific first
+    if {drain, gate, source} in ({"vss"}, {"vdd"}):
+        return "dummies"
+    if gate in SWITCH_GATES:
+        return "switches"
+    if not pfet and gate in ("fgip", "fgin") and "vss" in channel:
+        return "input_pair"
+    if pfet and gate in SOURCE_GATES and "vdd" in channel:
+        return "input_sources" if channel & NODES else "drain_sources"
+    if not pfet and gate in ("fgop", "fgon") and "vss" in channel:
+        return "cmff_diodes_sense" if "vs" in channel else "output_devices"
+    if not pfet and gate == "fgm" and "vss" in channel:
+        return "cmff_diodes_sense" if "vs" in channel else "cmff_copies"
+    raise netlist.NetlistError(f"core device {element.name} ({' '.join(element.nodes[:4])}) fits no role")
+
+
+def core_roles(cells):
+    """Every kit MOSFET of the core by name, with its role."""
+    core = cells.get(CORE)
+    if core is None:
+        raise netlist.NetlistError(f"no subcircuit {CORE}")
+    return {element.name: role(element) for element in core.elements if netlist.kit_device(element)}
 
 
 def check_core(cells):
     """Every kit MOSFET of the core must have a role."""
-    core = cells.get(CORE)
-    if core is None:
-        raise netlist.NetlistError(f"no subcircuit {CORE}")
-    for element in core.elements:
-        if netlist.kit_device(element):
-            role_of(element.name)
+    return core_roles(cells)
+
+
+def members(cells, wanted):
+    if wanted not in ROLES:
+        raise netlist.NetlistError(f"no role {wanted}")
+    return [name for name, found in core_roles(cells).items() if found == wanted]
 
 
 def device(cells, path, name):
@@ -52,15 +76,17 @@ def core_path(integrator):
 def biased(cells, top, integrator):
     """The core devices of one integrator that carry a current by design.
 
-    A device whose drain or gate sits on its own source is parked (int1 and int2 do so with
-    pair C), and the reset switches and clamps are off when awake.
+    A device whose channel ends on one net, or whose gate sits on one end of its channel, is
+    parked (int1 and int2 do so with pair C), and the reset switches and clamps are off when
+    awake.
     """
     path = core_path(integrator)
+    roles = core_roles(cells)
     names = []
     for element in cells[CORE].elements:
-        if not netlist.kit_device(element) or role_of(element.name) == "switches":
+        if element.name not in roles or roles[element.name] in ("switches", "dummies"):
             continue
         drain, gate, source = (netlist.resolve(cells, top, path, node) for node in element.nodes[:3])
-        if source not in (drain, gate):
+        if drain != source and gate not in (drain, source):
             names.append(element.name)
     return names

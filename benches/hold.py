@@ -68,11 +68,15 @@ def gates(cells, top):
                 kind = leakage.polarity(element.model)
                 if on[1]:
                     gate.gated.append(device)
-                if on[2] or on[3]:
-                    raise smallsignal.RunError(f"{where}: the bench counts a switch's current at its drain only")
+                if on[3] or (on[0] and on[2]):
+                    raise smallsignal.RunError(f"{where}: a switch must have the gate on its drain or its source alone")
+                # An extracted switch may have the gate on its source
                 if on[0]:
-                    source = netlist.resolve(cells, top, CORE_PATH, element.nodes[2])
-                    gate.switches.append((device, kind, source))
+                    level = netlist.resolve(cells, top, CORE_PATH, element.nodes[2])
+                    gate.switches.append((device, kind, level, "drain"))
+                if on[2]:
+                    level = netlist.resolve(cells, top, CORE_PATH, element.nodes[0])
+                    gate.switches.append((device, kind, level, "source"))
             elif element.name.startswith("x") and element.model.startswith("sky130_fd_pr__cap_mim"):
                 if not all(on):
                     gate.capacitors.append(f"c.{prefix}.{element.name}.{MIM_ELEMENT}")
@@ -101,15 +105,16 @@ def main():
     held = gates(cells, netlist.top_level(bench))
 
     # Record the gates, the levels and every switch current
-    levels = sorted({source for gate in held for _, _, source in gate.switches})
+    levels = sorted({level for gate in held for _, _, level, _ in gate.switches})
     voltages = ["v(p)"] + [f"v({gate.node})" for gate in held] + [f"v({level})" for level in levels]
-    currents = [current_name(device, quantity) for gate in held for device, _, _ in gate.switches
-                for quantity in leakage.CURRENTS]
+    currents = list(dict.fromkeys(current_name(device, quantity) for gate in held for device, _, _, _ in gate.switches
+                                  for quantity in leakage.CURRENTS + leakage.SOURCE_CURRENTS))
     capacitances = []
     for gate in held:
         capacitances += [f"@{capacitor}[capacitance]" for capacitor in gate.capacitors]
         capacitances += [f"@{device}[{part}]" for device in gate.gated for part in leakage.GATE_CAPACITANCES]
-        capacitances += [f"@{device}[{part}]" for device, _, _ in gate.switches for part in leakage.DRAIN_CAPACITANCES]
+        capacitances += [f"@{device}[{part}]" for device, _, _, _ in gate.switches
+                         for part in leakage.DRAIN_CAPACITANCES + leakage.SOURCE_CAPACITANCES]
     capacitances = list(dict.fromkeys(capacitances))
     prints = "\n".join(f"print {name}" for name in capacitances)
     body = f"""{smallsignal.preamble()}
@@ -146,12 +151,20 @@ def figures(held, columns, values):
         gate_volts = columns[f"v({gate.node})"]
         into = np.zeros_like(time)
         total = 0.0
-        for device, kind, source in gate.switches:
-            mode = leakage.forward(kind, gate_volts, columns[f"v({source})"])
-            into -= leakage.drain_current(kind, mode, {quantity: columns[current_name(device, quantity)]
-                                                       for quantity in leakage.CURRENTS})
-            parts = {part: values[f"@{device}[{part}]"] for part in leakage.DRAIN_CAPACITANCES}
-            total += leakage.drain_capacitance(bool(mode[-1]), parts)
+        for device, kind, level, terminal in gate.switches:
+            level_volts = columns[f"v({level})"]
+            if terminal == "drain":
+                mode = leakage.forward(kind, gate_volts, level_volts)
+                into -= leakage.drain_current(kind, mode, {quantity: columns[current_name(device, quantity)]
+                                                           for quantity in leakage.CURRENTS})
+                parts = {part: values[f"@{device}[{part}]"] for part in leakage.DRAIN_CAPACITANCES}
+                total += leakage.drain_capacitance(bool(mode[-1]), parts)
+            else:
+                mode = leakage.forward(kind, level_volts, gate_volts)
+                into -= leakage.source_current(kind, mode, {quantity: columns[current_name(device, quantity)]
+                                                            for quantity in leakage.SOURCE_CURRENTS})
+                parts = {part: values[f"@{device}[{part}]"] for part in leakage.SOURCE_CAPACITANCES}
+                total += leakage.source_capacitance(bool(mode[-1]), parts)
         total += sum(values[f"@{capacitor}[capacitance]"] for capacitor in gate.capacitors)
         total += sum(leakage.gate_capacitance({part: values[f"@{device}[{part}]"] for part in leakage.GATE_CAPACITANCES})
                      for device in gate.gated)

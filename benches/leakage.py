@@ -2,12 +2,14 @@
 
 import numpy as np
 
-# BSIM4 instance currents that the drain formula reads
+# BSIM4 instance currents that the drain and source formulas read
 CURRENTS = ["id", "ibd", "igidl", "igd", "igcd", "igcs", "isub"]
+SOURCE_CURRENTS = ["id", "ibs", "igisl", "igs", "igcd", "igcs", "isub"]
 
 # Instance capacitances of a MOSFET's gate and of its drain, in F
 GATE_CAPACITANCES = ["cgg", "cgso", "cgdo", "cgbo"]
 DRAIN_CAPACITANCES = ["cdd", "css", "cgdo", "capbd"]
+SOURCE_CAPACITANCES = ["cdd", "css", "cgso", "capbs"]
 
 
 def polarity(model):
@@ -38,6 +40,28 @@ def drain_current(kind, forward_mode, currents):
     impact = np.where(forward_mode, currents["isub"], 0.0)
     return kind * (mode * currents["id"] - currents["ibd"] + currents["igidl"] - currents["igd"]
                    - gate_to_drain + impact)
+
+
+def source_current(kind, forward_mode, currents):
+    """Return the current into a MOSFET at its source terminal, the mirror of drain_current.
+
+    An extracted layout may put a switch's floating gate on its source. The channel term
+    leaves the source in the device's own forward mode, [ibs], [igisl] and [igs] sit at the
+    real source, the partitioned gate current swaps with the mode, and the impact ionisation
+    current leaves the real source only in reverse mode, where it is the drain of the
+    device's own mode.
+    """
+    mode = np.where(forward_mode, 1.0, -1.0)
+    gate_to_source = np.where(forward_mode, currents["igcs"], currents["igcd"])
+    impact = np.where(forward_mode, 0.0, currents["isub"])
+    return kind * (-mode * currents["id"] - currents["ibs"] + currents["igisl"] - currents["igs"]
+                   - gate_to_source + impact)
+
+
+def source_capacitance(forward_mode, values):
+    """The capacitance that a MOSFET's source adds to its node."""
+    intrinsic = values["css"] if forward_mode else values["cdd"]
+    return intrinsic + values["cgso"] + values["capbs"]
 
 
 def gate_capacitance(values):

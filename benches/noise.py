@@ -18,7 +18,7 @@ START = 1e3
 # ngspice stops a decade sweep short of its end, so run 5% past the band
 STOP = 1.05 * BAND[1]
 PHOTO_UA = (0, 20)
-ROLES = list(devices.CORE_ROLES) + ["load", "bias", "drivers"]
+ROLES = devices.ROLES + ["load", "bias", "drivers"]
 KINDS = ("thermal", "flicker")
 
 # The bench's 1 kOhm control and trim lines stand for the sequencer's drive, so they count
@@ -36,11 +36,18 @@ TOP_RESISTOR = re.compile(r"onoise_(?P<path>r\w+?)(?:_(?P<source>thermal|1overf)
 OTHER = {"frequency", "inoise_spectrum", "onoise_spectrum"}
 
 
+CORE_ROLES = {}
+
+
 def role_of(path):
     """The role of the device at an instance path; a path that fits no role raises."""
     core = re.fullmatch(r"xdut\.xfilter\.xint[123]\.xcore\.(\w+)", path)
     if core:
-        return devices.role_of(core[1])
+        if not CORE_ROLES:
+            CORE_ROLES.update(devices.core_roles(smallsignal.library()))
+        if core[1] not in CORE_ROLES:
+            raise measure.MeasureError(f"noise source at {path} is no kit device of the core")
+        return CORE_ROLES[core[1]]
     for prefix, role in (("xdut.xload.", "load"), ("xdut.xbias.", "bias"), ("xdut.xdrv.", "drivers")):
         if path.startswith(prefix):
             return role
@@ -98,7 +105,7 @@ write {name}.raw""", extra="* KLU gives wrong .noise results, so keep the sparse
 
 def main():
     smallsignal.configure(sys.argv[1:], "Input-referred noise at the searched trim code.")
-    devices.check_core(smallsignal.library())
+    CORE_ROLES.update(devices.check_core(smallsignal.library()))
     code = trimsearch.search("full")
     results = {photo: noise_at(photo, code) for photo in PHOTO_UA}
     for photo, (rms, parts) in results.items():

@@ -19,11 +19,6 @@ LEVEL_WINDOW = 100e-9
 EXCURSION_WINDOW = 200e-9
 LEVELS = {"fgi": "xdut.vfgi", "fgo": "xdut.vfgo", "fgm": "xdut.vfgm"}
 GATE_CLASSES = {"input": (["fgip", "fgin"], "fgi"), "output": (["fgop", "fgon"], "fgo"), "cmff": (["fgm"], "fgm")}
-COPIES = devices.CORE_ROLES["cmff_copies"]
-# the copies that the bench printed before it covered every copy
-NAMED_COPIES = {"copy_a1p": ("xint1", "xmcap"), "copy_a1n": ("xint1", "xmcan"),
-                "copy_b1p": ("xint1", "xmcbp"), "copy_b1n": ("xint1", "xmcbn"),
-                "copy_c3p": ("xint3", "xmcc1p"), "copy_c3n": ("xint3", "xmcc1n")}
 
 
 def gate_node(integrator, gate):
@@ -43,7 +38,7 @@ def final_names(cells, top):
     for integrator in smallsignal.INTEGRATORS:
         path = f"xdut.xfilter.{integrator}.xcore"
         biased = devices.biased(cells, top, integrator)
-        for copy in COPIES:
+        for copy in devices.members(cells, "cmff_copies"):
             if copy in biased:
                 names[("copy", integrator, copy)] = f"@{devices.device(cells, path, copy)}[id]"
         for name in biased:
@@ -93,11 +88,11 @@ def figures(columns, finals):
     found["vcm_excursion_mv"] = measure.deviation(time, vcm, fall - EXCURSION_WINDOW, fall, vcm[-1]) * 1e3
 
     # Judge the CMFF copies and V_DS margins at the end
-    copies = {key: value for key, value in finals.items() if key[0] == "copy"}
-    for name, (integrator, copy) in NAMED_COPIES.items():
-        found[name] = finals[("copy", integrator, copy)]
+    copies = {key: abs(value) for key, value in finals.items() if key[0] == "copy"}
     found["least_copy_ua"] = measure.worst(copies, "min") * 1e6
-    margins = {key[1:]: finals[key] - finals[("vdsat",) + key[1:]] for key in finals if key[0] == "vds"}
+    # An extracted device may have drain and source swapped, so its V_DS and current come
+    # negative: judge their sizes
+    margins = {key[1:]: abs(finals[key]) - finals[("vdsat",) + key[1:]] for key in finals if key[0] == "vds"}
     found["vds_margin_mv"] = measure.worst(margins, "min") * 1e3
     tightest = min(margins, key=margins.get)
 

@@ -98,12 +98,38 @@ def test_a_core_device_without_a_role_fails():
         devices.check_core(cells)
 
 
+@pytest.mark.parametrize("nodes, model, expected", [
+    ("vss fgop ocp vss", "sky130_fd_pr__nfet_01v8", "output_devices"),
+    ("vs fgop vss vss", "sky130_fd_pr__nfet_01v8", "cmff_diodes_sense"),
+    ("vss fgm vs vss", "sky130_fd_pr__nfet_01v8", "cmff_diodes_sense"),
+    ("obn fgm vss vss", "sky130_fd_pr__nfet_01v8", "cmff_copies"),
+    ("vdd vbp inn vdd", "sky130_fd_pr__pfet_01v8_lvt", "input_sources"),
+    ("vs vbp vdd vdd", "sky130_fd_pr__pfet_01v8_lvt", "drain_sources"),
+    ("vfgo fgrstb fgop vfgo", "sky130_fd_pr__pfet_01v8_lvt", "switches"),
+    ("vss vss vss vss", "sky130_fd_pr__nfet_01v8", "dummies"),
+    ("vss fgin inn vss", "sky130_fd_pr__nfet_01v8", "input_pair"),
+])
+def test_roles_follow_the_wiring_of_an_extracted_core(nodes, model, expected):
+    # an extracted core renames its devices and may swap drain and source
+    assert devices.role(netlist.Element("x63", nodes.split(), model)) == expected
+
+
+@pytest.mark.parametrize("nodes, model", [
+    ("inp fgop vdd vdd", "sky130_fd_pr__pfet_01v8_lvt"),
+    ("vs vbp vss vss", "sky130_fd_pr__nfet_01v8"),
+    ("oap vcm vss vss", "sky130_fd_pr__nfet_01v8"),
+])
+def test_a_device_wired_like_no_role_fails(nodes, model):
+    with pytest.raises(netlist.NetlistError, match="fits no role"):
+        devices.role(netlist.Element("x7", nodes.split(), model))
+
+
 def test_pair_c_is_parked_in_int1_and_int2_only():
     cells = channel_library()
     top = netlist.top_level("xdut vdd 0 inp inn outp outn a b c t0 t1 t2 mudif_top")
     pair_c = {"xmoc1p", "xmoc1n", "xmoc2p", "xmoc2n", "xmcc1p", "xmcc1n", "xmcc2p", "xmcc2n",
               "xmsc1p", "xmsc1n", "xmsc2p", "xmsc2n"}
-    every = {name for role, names in devices.CORE_ROLES.items() if role != "switches" for name in names}
+    every = {name for name, role in devices.core_roles(cells).items() if role not in ("switches", "dummies")}
     for integrator in ("xint1", "xint2"):
         assert set(devices.biased(cells, top, integrator)) == every - pair_c
     assert set(devices.biased(cells, top, "xint3")) == every
@@ -354,6 +380,32 @@ def test_every_term_of_the_drain_formula_is_seen_by_some_case(tmp_path):
     assert mismatches(other_type)
 
 
+@needs_ngspice
+def test_source_formula_matches_the_sensed_current_of_every_bsim4_case(tmp_path):
+    # an extracted switch can have its floating gate on its source
+    text = (CASES / "terminal_currents.sp").read_text()
+    sources = dc_sources(text)
+    models = dict(re.findall(r"(?m)^m(\d+) \S+ \S+ \S+ \S+ (\S+) ", text))
+    printed = run_case("terminal_currents.sp", tmp_path)
+    bad, flipped = [], {quantity: [] for quantity in leakage.SOURCE_CURRENTS}
+    for index in range(1, len(models) + 1):
+        kind = 1 if models[str(index)].startswith("n") else -1
+        mode = np.array(kind * (sources[f"vd{index}"] - sources[f"vs{index}"]) >= 0)
+        currents = {quantity: np.array(printed[f"@m{index}[{quantity}]"]) for quantity in leakage.SOURCE_CURRENTS}
+        sensed = printed[f"i(vssense{index})"]
+
+        def off(found):
+            return abs(float(found) - sensed) > 1e-7 * abs(sensed) + 1e-22
+
+        if off(leakage.source_current(kind, mode, currents)):
+            bad.append(index)
+        for quantity in leakage.SOURCE_CURRENTS:
+            if off(leakage.source_current(kind, mode, dict(currents, **{quantity: -currents[quantity]}))):
+                flipped[quantity].append(index)
+    assert bad == []
+    assert all(flipped.values()), f"no case sees the sign of {[q for q, cases in flipped.items() if not cases]}"
+
+
 @needs_kit
 def test_drain_formula_matches_the_kit_switches_either_side_of_their_level(tmp_path):
     text = (CASES / "switch_leakage.sp").read_text()
@@ -387,18 +439,31 @@ def test_node_capacitance_matches_the_ac_admittance(tmp_path):
 def test_hold_finds_every_element_on_each_gate():
     cells = channel_library()
     found = {gate.name: gate for gate in hold.gates(cells, netlist.top_level(hold.circuit(4)))}
-    assert (len(found["fgip"].capacitors), len(found["fgip"].gated)) == (82, 1)
-    assert (len(found["fgop"].capacitors), len(found["fgop"].gated)) == (23, 5)
-    assert (len(found["fgm"].capacitors), len(found["fgm"].gated)) == (33, 10)
-    assert sorted((kind, source) for _, kind, source in found["fgip"].switches) == [(-1, "vfgi"), (1, "vfgi")]
-    assert sorted(source for _, _, source in found["fgm"].switches) == ["vfgm", "vfgm"]
-    assert "c.xint.xcore.cwfip" in found["fgip"].capacitors
+    # 38 own, 38 cross, 3 Q and 2 control units; 20 and 2; 30 and 2
+    assert (len(found["fgip"].capacitors), len(found["fgip"].gated)) == (81, 1)
+    assert (len(found["fgop"].capacitors), len(found["fgop"].gated)) == (22, 5)
+    assert (len(found["fgm"].capacitors), len(found["fgm"].gated)) == (32, 10)
+    assert sorted((kind, level, terminal) for _, kind, level, terminal in found["fgip"].switches) == [
+        (-1, "vfgi", "drain"), (1, "vfgi", "drain")]
+    assert sorted(level for _, _, level, _ in found["fgm"].switches) == ["vfgm", "vfgm"]
+
+
+def test_hold_takes_a_switch_with_the_gate_on_its_source():
+    # an extracted layout may swap a switch's drain and source
+    cells = channel_library()
+    core = cells["mudif_intcore"]
+    core.elements = [element for element in core.elements if element.name != "xrip"]
+    core.elements.append(netlist.Element("x63", ["vfgi", "fgrst", "fgip", "vss"], "sky130_fd_pr__nfet_01v8_lvt"))
+    found = {gate.name: gate for gate in hold.gates(cells, netlist.top_level(hold.circuit(4)))}
+    assert sorted((kind, level, terminal) for _, kind, level, terminal in found["fgip"].switches) == [
+        (-1, "vfgi", "drain"), (1, "vfgi", "source")]
     assert "c.xint.xcore.xcoip1.c1" in found["fgip"].capacitors
 
 
 @pytest.mark.parametrize("line, match", [
     ("rleak fgip vss 1g", "neither count"),
-    ("xrbad vfgi fgrst fgip vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15", "drain only"),
+    ("xrbad fgip fgrst fgip vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15", "drain or its source alone"),
+    ("xrbad vfgi fgrst vss fgip sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15", "drain or its source alone"),
 ])
 def test_hold_refuses_an_element_it_cannot_count(line, match):
     cells = channel_library()
@@ -407,7 +472,7 @@ def test_hold_refuses_an_element_it_cannot_count(line, match):
         hold.gates(cells, netlist.top_level(hold.circuit(4)))
 
 
-def hold_record(gate_volts):
+def hold_record(gate_volts, terminal="drain"):
     time = np.linspace(0.0, hold.HOLD_START + hold.HOLD, 20301)
     during = time >= hold.HOLD_START
     columns = {"time": time, "v(p)": 0.7 + 1e-4 * time / time[-1], "v(vfgi)": np.full(time.size, 0.62),
@@ -418,14 +483,16 @@ def hold_record(gate_volts):
     for gate, level, volts in (("fgip", "vfgi", gate_volts[0]), ("fgop", "vfgo", gate_volts[1])):
         node = f"xint.xcore.{gate}"
         columns[f"v({node})"] = np.full(time.size, volts)
-        switches = [(f"m.{gate}n.msky130_fd_pr__nfet_01v8_lvt", 1, level), (f"m.{gate}p.msky130_fd_pr__pfet_01v8_lvt", -1, level)]
-        for (device, kind, _), channel_current, junction in zip(switches, (2e-12, 3e-12), (-1e-12, 0.5e-12)):
-            for quantity in leakage.CURRENTS:
+        switches = [(f"m.{gate}n.msky130_fd_pr__nfet_01v8_lvt", 1, level, terminal),
+                    (f"m.{gate}p.msky130_fd_pr__pfet_01v8_lvt", -1, level, "drain")]
+        for (device, kind, _, side), channel_current, junction in zip(switches, (2e-12, 3e-12), (-1e-12, 0.5e-12)):
+            for quantity in leakage.CURRENTS + leakage.SOURCE_CURRENTS:
                 columns[f"@{device}[{quantity}]"] = np.zeros(time.size)
+            # the gate's side runs the device in the other mode, where [id] keeps its sign
             columns[f"@{device}[id]"] = np.where(during, channel_current, 1e-9)
-            columns[f"@{device}[ibd]"] = np.full(time.size, junction)
+            columns[f"@{device}[ibd]" if side == "drain" else f"@{device}[ibs]"] = np.full(time.size, junction)
             values.update({f"@{device}[cdd]": 1e-18, f"@{device}[css]": 3e-18, f"@{device}[cgdo]": 2e-16,
-                           f"@{device}[capbd]": 4e-16})
+                           f"@{device}[capbd]": 4e-16, f"@{device}[cgso]": 2e-16, f"@{device}[capbs]": 4e-16})
         gated = f"m.{gate}g.msky130_fd_pr__nfet_01v8"
         values.update({f"@{gated}[cgg]": 80e-15, f"@{gated}[cgso]": 5e-15, f"@{gated}[cgdo]": 5e-15, f"@{gated}[cgbo]": 0.0})
         capacitor = f"c.xint.xcore.{gate}unit.c1"
@@ -449,6 +516,13 @@ def test_hold_counts_switch_charge_with_its_signs():
     assert found["droop_fgip_mv"] == pytest.approx(3.5e-16 / capacitance_fgip * 1e3, rel=1e-9)
     assert found["droop_mv"] == pytest.approx(6.5e-16 / capacitance_fgop * 1e3, rel=1e-9)
     assert found["node_drift_mv"] == pytest.approx(1e-4 * hold.HOLD / (hold.HOLD_START + hold.HOLD) * 1e3, rel=1e-6)
+
+
+def test_hold_charge_is_the_same_with_the_switch_turned_round():
+    drain_side = hold.figures(*hold_record((0.61, 0.87)))
+    source_side = hold.figures(*hold_record((0.61, 0.87), terminal="source"))
+    for gate in ("fgip", "fgop"):
+        assert source_side[f"charge_{gate}_fc"] == pytest.approx(drain_side[f"charge_{gate}_fc"], rel=1e-9)
 
 
 def test_hold_worst_droop_does_not_depend_on_the_gate_order():
@@ -492,13 +566,16 @@ def wake_record(input_offsets=(1e-3, -3e-3, 2e-3)):
         columns[f"v({node}.fgm)"] = vfgm + (-0.7e-3 if integrator == "xint3" else 0.0) + 10e-3 * after
     finals = {}
     for integrator in smallsignal.INTEGRATORS:
-        for copy in wake.COPIES:
+        for copy in devices.members(channel_library(), "cmff_copies"):
             finals[("copy", integrator, copy)] = 5e-6
         for name, margin in (("xmip", 0.1), ("xmss", 0.2)):
             finals[("vds", integrator, name)] = 0.5
             finals[("vdsat", integrator, name)] = 0.5 - margin
     finals[("copy", "xint3", "xmcan")] = 4e-6
     finals[("vdsat", "xint2", "xmss")] = 0.47
+    # an extracted device with drain and source swapped reports a negative V_DS and current
+    finals[("copy", "xint1", "xmcbn")] = -6e-6
+    finals[("vds", "xint1", "xmip")] = -0.5
     return columns, finals
 
 
@@ -573,7 +650,9 @@ def noise_raw(tmp_path_factory):
 
 
 @pytest.fixture
-def noise_spectra(noise_raw):
+def noise_spectra(noise_raw, monkeypatch):
+    # The roles come from the channel's own core, as in a sign-off run
+    monkeypatch.setattr(noise, "CORE_ROLES", devices.core_roles(channel_library()))
     return measure.read_raw(noise_raw)
 
 
