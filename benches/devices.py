@@ -90,3 +90,22 @@ def biased(cells, top, integrator):
         if drain != source and gate not in (drain, source):
             names.append(element.name)
     return names
+
+
+def groups(cells, top, integrator, wanted):
+    """The biased devices of one role in one integrator, grouped by the nets of their terminals.
+
+    An extracted layout splits a device into fingers, each its own element, so a group holds
+    every finger of the devices that share those nets, with their summed width.
+    """
+    path = core_path(integrator)
+    carrying = set(biased(cells, top, integrator))
+    found = {}
+    for element in cells[CORE].elements:
+        if element.name not in carrying or role(element) != wanted:
+            continue
+        drain, gate, source = (netlist.resolve(cells, top, path, node) for node in element.nodes[:3])
+        key = (frozenset((drain, source)), gate)
+        names, total = found.get(key, ([], 0.0))
+        found[key] = (names + [element.name], total + netlist.width(element))
+    return list(found.values())

@@ -14,6 +14,7 @@ class Element:
     nodes: list
     model: str = ""
     value: str = ""
+    params: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -51,10 +52,11 @@ def _element(line):
     name = tokens[0]
     kind = name[0]
     positional = [token for token in tokens[1:] if "=" not in token]
+    params = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
     if kind == "x":
         if len(positional) < 2:
             raise NetlistError(f"instance without nodes and subcircuit: {line}")
-        return Element(name, positional[:-1], model=positional[-1])
+        return Element(name, positional[:-1], model=positional[-1], params=params)
     if kind == "m":
         if len(positional) < 5:
             raise NetlistError(f"MOSFET without four nodes and a model: {line}")
@@ -150,6 +152,14 @@ def top_level(text):
         elif depth == 0 and not line.startswith("."):
             top.elements.append(_element(line))
     return top
+
+
+def width(element):
+    """The drawn width of a kit device in um."""
+    try:
+        return float(element.params["w"])
+    except (KeyError, ValueError):
+        raise NetlistError(f"{element.name} gives no width") from None
 
 
 def kit_device(element):

@@ -32,19 +32,40 @@ def signals():
     return names
 
 
+def copy_width():
+    """The width of one CMFF copy as the schematic draws it; every copy has the same."""
+    schematic = netlist.parse((smallsignal.ROOT / "ip" / f"{devices.CORE}.spice").read_text())
+    widths = {netlist.width(schematic[devices.CORE].element(name)) for name in devices.members(schematic, "cmff_copies")}
+    if len(widths) != 1:
+        raise netlist.NetlistError(f"the CMFF copies of the schematic have {len(widths)} widths, not one")
+    return widths.pop()
+
+
 def final_names(cells, top):
-    """The device quantities that the bench reads at the end of the run, by figure key."""
-    names = {}
+    """The device quantities that the bench reads at the end of the run, by figure key, and the
+    fingers and width of each copy group."""
+    names, copies = {}, {}
     for integrator in smallsignal.INTEGRATORS:
         path = f"xdut.xfilter.{integrator}.xcore"
-        biased = devices.biased(cells, top, integrator)
-        for copy in devices.members(cells, "cmff_copies"):
-            if copy in biased:
-                names[("copy", integrator, copy)] = f"@{devices.device(cells, path, copy)}[id]"
-        for name in biased:
+        for index, (fingers, width) in enumerate(devices.groups(cells, top, integrator, "cmff_copies")):
+            copies[(integrator, index)] = ([f"@{devices.device(cells, path, name)}[id]" for name in fingers], width)
+            for finger in fingers:
+                names[("finger", integrator, finger)] = f"@{devices.device(cells, path, finger)}[id]"
+        for name in devices.biased(cells, top, integrator):
             for quantity in ("vds", "vdsat"):
                 names[(quantity, integrator, name)] = f"@{devices.device(cells, path, name)}[{quantity}]"
-    return names
+    return names, copies
+
+
+def copy_currents(values, copies, unit_width):
+    """The current of one copy in each group: the fingers' summed current scaled from the
+    group's width to one copy's, so that an extracted layout reads like its schematic."""
+    found = {}
+    for (integrator, index), (fingers, width) in copies.items():
+        if width <= 0:
+            raise measure.MeasureError(f"copy group {index} of {integrator} has no width")
+        found[("copy", integrator, index)] = sum(abs(values[finger]) for finger in fingers) * unit_width / width
+    return found
 
 
 def figures(columns, finals):
@@ -109,7 +130,7 @@ def main():
     code = trimsearch.search("short")
     cells = smallsignal.library()
     channel = smallsignal.sequenced_channel(code, smallsignal.photodiode(PHOTO_UA), ENABLE_AT)
-    finals = final_names(cells, netlist.top_level(channel))
+    finals, copies = final_names(cells, netlist.top_level(channel))
 
     saves = " ".join(name for name in signals() if name != "output")
     prints = "\n".join(f"print {name}" for name in finals.values())
@@ -129,7 +150,9 @@ wrdata wake.txt {' '.join(signals())}
     log = smallsignal.run("wake", body)
     values = smallsignal.printed(log, list(finals.values()), "wake")
     columns = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt"), ["time"] + signals())
-    found, tightest = figures(columns, {key: values[name] for key, name in finals.items()})
+    readings = {key: values[name] for key, name in finals.items() if key[0] != "finger"}
+    readings.update(copy_currents({name: values[name] for name in finals.values()}, copies, copy_width()))
+    found, tightest = figures(columns, readings)
     print(f"wake: the tightest V_DS margin is {tightest[1]} in {tightest[0]}", file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

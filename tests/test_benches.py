@@ -579,6 +579,35 @@ def wake_record(input_offsets=(1e-3, -3e-3, 2e-3)):
     return columns, finals
 
 
+def test_copy_current_adds_the_fingers_of_an_extracted_copy():
+    # one copy in two fingers, and pair C's two copies on one drain in four fingers
+    values = {"a1": 2e-6, "a2": -2e-6, "c1": 1.5e-6, "c2": 1.5e-6, "c3": -1.5e-6, "c4": 1.5e-6}
+    copies = {("xint3", 0): (["a1", "a2"], 2.2), ("xint3", 1): (["c1", "c2", "c3", "c4"], 4.4)}
+    found = wake.copy_currents(values, copies, 2.2)
+    assert found[("copy", "xint3", 0)] == pytest.approx(4e-6)
+    assert found[("copy", "xint3", 1)] == pytest.approx(3e-6)
+    with pytest.raises(measure.MeasureError):
+        wake.copy_currents(values, {("xint1", 0): (["a1"], 0.0)}, 2.2)
+
+
+def test_copy_groups_follow_the_nets_of_an_extracted_core():
+    cells = channel_library()
+    core = cells["mudif_intcore"]
+    core.elements = [element for element in core.elements if element.name not in ("xmcap", "xmcc1p", "xmcc2p")]
+    # xmcap in two fingers, drain and source swapped in one; pair C's copies on ocp in three
+    for name, nodes, width in (("x1", "oap fgm vss vss", 1.1), ("x2", "vss fgm oap vss", 1.1),
+                               ("x3", "ocp fgm vss vss", 2.2), ("x4", "vss fgm ocp vss", 1.1),
+                               ("x5", "ocp fgm vss vss", 1.1)):
+        core.elements.append(netlist.Element(name, nodes.split(), "sky130_fd_pr__nfet_01v8", params={"w": str(width)}))
+    top = netlist.top_level("xdut vdd 0 inp inn outp outn a b c t0 t1 t2 mudif_top")
+    found = {tuple(sorted(names)): width for names, width in devices.groups(cells, top, "xint3", "cmff_copies")}
+    assert found[("x1", "x2")] == pytest.approx(2.2)
+    assert found[("x3", "x4", "x5")] == pytest.approx(4.4)
+    # int1 parks pair C, so its copies form no group
+    parked = {tuple(sorted(names)) for names, _ in devices.groups(cells, top, "xint1", "cmff_copies")}
+    assert ("x3", "x4", "x5") not in parked
+
+
 def test_wake_figures_of_a_known_record():
     found, tightest = wake.figures(*wake_record())
     assert found["fgrst_fall"] == pytest.approx(0.9e-6, abs=0.2e-9)
