@@ -7,23 +7,23 @@
 * xna out of triode at ss and -20 C.
 xpa pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
 xpb vn pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
-xnb vn vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA, the output floating-gate density
-xna1 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
-xna2 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
-xna3 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
-xna4 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ K = 4 copies of xnb
+xnb vn vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA, the output floating-gate density
+xna1 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
+xna2 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
+xna3 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
+xna4 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
 
 * trim string, tap k gives R4 * 1.079^(4 - k)
 * The first segment carries most of R, so the contact heads of the short ones matter
 * little. Each segment is 325 Ohm/um plus 380 Ohm of heads at w = 1 um.
-xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=33.3 $ 7.6 kOhm, most of R
-xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=1.14 $ one 7.9% trim step
-xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=1.38 $ one 7.9% trim step
-xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=1.65 $ one 7.9% trim step
-xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=1.92 $ one 7.9% trim step
-xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=2.19 $ one 7.9% trim step
-xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=2.49 $ one 7.9% trim step
-xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=2.865 $ one 7.9% trim step
+xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=28.3 $ 7.6 kOhm, most of R
+xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=0.969 $ one 7.9% trim step
+xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=1.173 $ one 7.9% trim step
+xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=1.402 $ one 7.9% trim step
+xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=1.632 $ one 7.9% trim step
+xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=1.861 $ one 7.9% trim step
+xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=2.117 $ one 7.9% trim step
+xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=2.435 $ one 7.9% trim step
 
 * trim complements
 xi0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
@@ -67,12 +67,12 @@ xoffn vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * Every copy hangs on vnd, not on the core, so the core's own loop carries only xnb and
 * settles within the reset window.
 xpc vnd pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 16 uA, twice xpb
-xnbd1 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb
-xnbd2 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb
+xnbd1 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb
+xnbd2 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb
 xoffnd vnd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vnd to ground asleep
 
 * vbp distribution, 8 units (16 uA)
-xnd vbp vnd ndf0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA
+xnd vbp vnd ndf0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA
 xfnd0 ndf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four 2 uA units
 xoffb vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls vbp to vdd asleep
@@ -90,25 +90,25 @@ xgpp gbp clampb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8
 xgpo gbp clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
 * vbp boost, 40 units more
-xndb1 vbp vnd ndf1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb1 vbp vnd ndf1 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb1 ndf1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb2 vbp vnd ndf2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb2 vbp vnd ndf2 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb2 ndf2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb3 vbp vnd ndf3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb3 vbp vnd ndf3 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb3 ndf3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb4 vbp vnd ndf4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb4 vbp vnd ndf4 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb4 ndf4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb5 vbp vnd ndf5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb5 vbp vnd ndf5 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb5 ndf5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb6 vbp vnd ndf6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb6 vbp vnd ndf6 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb6 ndf6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb7 vbp vnd ndf7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb7 vbp vnd ndf7 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb7 ndf7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb8 vbp vnd ndf8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb8 vbp vnd ndf8 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb8 ndf8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb9 vbp vnd ndf9 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb9 vbp vnd ndf9 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb9 ndf9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xndb10 vbp vnd ndf10 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xndb10 vbp vnd ndf10 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb10 ndf10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xpdb dbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 units, matches ten xndb
 xsdb dbp clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost diode in reset
@@ -116,30 +116,30 @@ xsdb dbp clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 * replica bias, 1 uA/um at L = 2 um
 * The replicas and their boosts take their current from vbr, whose pfets keep V_SD down to
 * about 0.25 V, because vfgm reaches 1.05 V at ss and -20 C and a vbp source would enter triode.
-xnr vbr vnd nrf0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA
+xnr vbr vnd nrf0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA
 xfnr0 nrf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xpr vbr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA at 1 uA/um
 xoffr vbr en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls vbr to vdd asleep
 * vbr boost, 80 uA more
-xnrb1 rbd vnd nrf1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb1 rbd vnd nrf1 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb1 nrf1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb2 rbd vnd nrf2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb2 rbd vnd nrf2 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb2 nrf2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb3 rbd vnd nrf3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb3 rbd vnd nrf3 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb3 nrf3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb4 rbd vnd nrf4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb4 rbd vnd nrf4 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb4 nrf4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb5 rbd vnd nrf5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb5 rbd vnd nrf5 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb5 nrf5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb6 rbd vnd nrf6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb6 rbd vnd nrf6 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb6 nrf6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb7 rbd vnd nrf7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb7 rbd vnd nrf7 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb7 nrf7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb8 rbd vnd nrf8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb8 rbd vnd nrf8 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb8 nrf8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb9 rbd vnd nrf9 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb9 rbd vnd nrf9 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb9 nrf9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xnrb10 rbd vnd nrf10 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnb, 8 uA in reset
+xnrb10 rbd vnd nrf10 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfnrb10 nrf10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xprb rbd vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 units, matches ten xnrb
 xsrb rbd clamp vbr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost diode in reset
@@ -182,43 +182,43 @@ xli vfgi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * vfgo replica, an output device at its current, twelve boosts for 11 pF of gates
 xso vfgo vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
-xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ the replica
+xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the replica
 xfo0 of0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xsob1 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob1 vfgo vfgo of1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob1 vfgo vfgo of1 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo1 of1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob2 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob2 vfgo vfgo of2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob2 vfgo vfgo of2 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo2 of2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob3 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob3 vfgo vfgo of3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob3 vfgo vfgo of3 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo3 of3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob4 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob4 vfgo vfgo of4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob4 vfgo vfgo of4 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo4 of4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob5 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob5 vfgo vfgo of5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob5 vfgo vfgo of5 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo5 of5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob6 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob6 vfgo vfgo of6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob6 vfgo vfgo of6 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo6 of6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob7 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob7 vfgo vfgo of7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob7 vfgo vfgo of7 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo7 of7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob8 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob8 vfgo vfgo of8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob8 vfgo vfgo of8 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo8 of8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob9 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob9 vfgo vfgo of9 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob9 vfgo vfgo of9 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo9 of9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob10 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob10 vfgo vfgo of10 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob10 vfgo vfgo of10 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo10 of10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob11 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob11 vfgo vfgo of11 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob11 vfgo vfgo of11 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo11 of11 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob12 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob12 vfgo vfgo of12 vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost replica
+xrob12 vfgo vfgo of12 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
 xfo12 of12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlo vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
@@ -327,7 +327,7 @@ xoffc vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * into the divider.
 xfp gf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA, one unit
 xfd gf gf vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the follower at its fade-out current
-xfs vref vnd vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=3 ad=0.18 as=0.18 pd=2.0 ps=2.0 $ returns the 2 uA of xfd
+xfs vref vnd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2.5 ad=0.2 as=0.2 pd=2.2 ps=2.2 $ returns the 2 uA of xfd
 xff vdd gf vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xfd, 4 uA at vcm = vref
 xfo gf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the follower off asleep
 

@@ -175,16 +175,16 @@ xmsip inp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xmsin inn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 2 uA units
 
 * output floating gates, own node and control
-xmoap oap fgop vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA at gm/ID 6.6
-xmoan oan fgon vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA at gm/ID 6.6
-xmobp obp fgop vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA at gm/ID 6.6
-xmobn obn fgon vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA at gm/ID 6.6
-xmoc1p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA at gm/ID 6.6
-xmoc1n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA at gm/ID 6.6
-xmoc2p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA at gm/ID 6.6
-xmoc2n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 8 uA at gm/ID 6.6
-xmosp vs fgop vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ sense copy
-xmosn vs fgon vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ sense copy
+xmoap oap fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
+xmoan oan fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
+xmobp obp fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
+xmobn obn fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
+xmoc1p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
+xmoc1n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
+xmoc2p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
+xmoc2n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
+xmosp vs fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sense copy
+xmosn vs fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sense copy
 xcop1 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit
 xcop2 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit
 xcop3 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit
