@@ -16,6 +16,9 @@ ENABLE_AT = 500e-9
 STOP = 5e-6
 SETTLE_TOLERANCE = 0.01
 LEVEL_WINDOW = 100e-9
+# fgrst's edge lasts about 1.5 ns, and clamp falls one 20 ns cycle after it
+EDGE_GUARD = 2e-9
+INJECTION_DELAY = 15e-9
 EXCURSION_WINDOW = 200e-9
 LEVELS = {"fgi": "xdut.vfgi", "fgo": "xdut.vfgo", "fgm": "xdut.vfgm"}
 GATE_CLASSES = {"input": (["fgip", "fgin"], "fgi"), "output": (["fgop", "fgon"], "fgo"), "cmff": (["fgm"], "fgm")}
@@ -83,21 +86,35 @@ def figures(columns, finals):
     start = measure.crossing_time(time, enable, 0.5 * (enable.max() + enable.min()), rising=True)
     found["settle_us"] = measure.settling_time(time, output, start, SETTLE_TOLERANCE) * 1e6
 
-    # Sample the gates and levels at the fall of fgrst
+    # Sample the gates and levels just before the fall of fgrst
+    # The fgrst edge couples into every level through its switches, so the gates are judged
+    # against their levels just before the edge, and the edge's own step on each gate is
+    # printed as its injection, read once the edge is over and before clamp falls.
     fall = measure.falling_edge(time, columns["v(xdut.fgrst)"])
     found["fgrst_fall"] = fall
+    before, after = fall - EDGE_GUARD, fall + INJECTION_DELAY
     for label, node in LEVELS.items():
         level = columns[f"v({node})"]
-        at_fall = measure.value_at(time, level, fall)
+        at_fall = measure.value_at(time, level, before)
         found[f"{label}_fall"] = at_fall
         found[f"{label}_end"] = float(level[-1])
         found[f"level_error_{label}_mv"] = (at_fall - level[-1]) * 1e3
-        found[f"level_motion_{label}_mv"] = measure.span(time, level, fall - LEVEL_WINDOW, fall) * 1e3
+        found[f"level_motion_{label}_mv"] = measure.span(time, level, before - LEVEL_WINDOW, before) * 1e3
     for label, (gates, level_label) in GATE_CLASSES.items():
-        errors = [abs(measure.value_at(time, columns[f"v({gate_node(integrator, gate)})"], fall)
-                      - found[f"{level_label}_fall"])
-                  for integrator in smallsignal.INTEGRATORS for gate in gates]
+        errors, steps, pairs = [], [], []
+        for integrator in smallsignal.INTEGRATORS:
+            injected = []
+            for gate in gates:
+                volts = columns[f"v({gate_node(integrator, gate)})"]
+                errors.append(abs(measure.value_at(time, volts, before) - found[f"{level_label}_fall"]))
+                injected.append(measure.value_at(time, volts, after) - measure.value_at(time, volts, before))
+            steps += [abs(step) for step in injected]
+            if len(injected) == 2:
+                pairs.append(abs(injected[0] - injected[1]))
         found[f"gate_error_{label}_mv"] = measure.worst(errors, "max") * 1e3
+        found[f"injection_{label}_mv"] = measure.worst(steps, "max") * 1e3
+        if pairs:
+            found[f"injection_mismatch_{label}_mv"] = measure.worst(pairs, "max") * 1e3
 
     # Compare vcm before the fall with its final value
     vcm = columns["v(xdut.vcm)"]

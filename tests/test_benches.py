@@ -556,11 +556,14 @@ def wake_record(input_offsets=(1e-3, -3e-3, 2e-3)):
     columns = {"time": time, "v(enable)": enable, "output": output, "v(xdut.fgrst)": fgrst,
                "v(ready)": np.where(time > 0.92e-6, 1.5, 0.0), "v(xdut.vcm)": vcm,
                "v(xdut.vfgi)": vfgi, "v(xdut.vfgo)": vfgo, "v(xdut.vfgm)": vfgm}
+    # the edge injects 2 mV into int2's fgip and 1.5 mV into its fgin
+    edge = (time > fall + 5e-9) & ~after
     for integrator, offset in zip(smallsignal.INTEGRATORS, input_offsets):
         node = f"xdut.xfilter.{integrator}.xcore"
+        injected = (2e-3, 1.5e-3) if integrator == "xint2" else (0.0, 0.0)
         # every gate jumps by 10 mV just after the fall, so a late sample would be caught
-        columns[f"v({node}.fgip)"] = vfgi + offset + 10e-3 * after
-        columns[f"v({node}.fgin)"] = vfgi + 10e-3 * after
+        columns[f"v({node}.fgip)"] = vfgi + offset + 10e-3 * after + injected[0] * edge
+        columns[f"v({node}.fgin)"] = vfgi + 10e-3 * after + injected[1] * edge
         columns[f"v({node}.fgop)"] = vfgo + (5e-3 if integrator == "xint2" else 0.0) + 10e-3 * after
         columns[f"v({node}.fgon)"] = vfgo + 10e-3 * after
         columns[f"v({node}.fgm)"] = vfgm + (-0.7e-3 if integrator == "xint3" else 0.0) + 10e-3 * after
@@ -615,7 +618,11 @@ def test_wake_figures_of_a_known_record():
     assert found["gate_error_input_mv"] == pytest.approx(3.0, abs=0.02)
     assert found["gate_error_output_mv"] == pytest.approx(5.0, abs=0.02)
     assert found["gate_error_cmff_mv"] == pytest.approx(0.7, abs=0.02)
-    assert found["level_motion_fgi_mv"] == pytest.approx(1.0, abs=0.02)
+    # the level ramps by 1 mV over the 100 ns that end at the fall, read 2 ns early
+    assert found["level_motion_fgi_mv"] == pytest.approx(0.98, abs=0.01)
+    assert found["injection_input_mv"] == pytest.approx(2.0, abs=0.03)
+    assert found["injection_mismatch_input_mv"] == pytest.approx(0.5, abs=0.01)
+    assert found["injection_output_mv"] == pytest.approx(0.0, abs=1e-6)
     assert found["level_motion_fgo_mv"] == pytest.approx(0.0, abs=0.01)
     assert found["level_error_fgi_mv"] == pytest.approx(4.0, abs=0.02)
     assert found["level_error_fgo_mv"] == pytest.approx(0.0, abs=1e-9)
