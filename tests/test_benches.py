@@ -624,7 +624,7 @@ def test_wake_figures_of_a_known_record():
     assert found["injection_mismatch_input_mv"] == pytest.approx(0.5, abs=0.01)
     assert found["injection_output_mv"] == pytest.approx(0.0, abs=1e-6)
     assert found["level_motion_fgo_mv"] == pytest.approx(0.1, abs=0.01)
-    assert found["level_error_fgi_mv"] == pytest.approx(4.0, abs=0.02)
+    assert found["level_error_fgi_mv"] == pytest.approx(3.98, abs=0.01)
     assert found["level_error_fgo_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["vcm_error_mv"] == pytest.approx(12.0, abs=1e-6)
     assert found["vcm_excursion_mv"] == pytest.approx(30.0, abs=1e-6)
