@@ -270,45 +270,44 @@ xv1 vtop vd1 vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in t
 xv2 vd1 vd2 vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
 xv3 vd2 vref vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
 xv4 vref vd3 vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
-xv5 vd3 vbot vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
-xvb vbot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider switch, under 1% of a unit
-cvref vref vss 20f $ wire load, estimated
+xv5 vd3 vss vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
+
+* vcm tail bias
+* The pair sits at vcm, so at ss, -20 C and 1.425 V only about 0.2 V is left for the tail.
+* Its diode runs far below the density of vbr to keep V_SD,sat under 0.15 V. xtnb adds
+* five times the awake current while clamp is high, for slew rate in reset.
+xtn ptb vnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest copy of xnb, 1.4 uA awake
+xtnb ptb gbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=3 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five xtn, reset only
+xtd ptb ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 uA/um at most, settles within the bias start-up
+xtoff ptb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls ptb to vdd asleep
 
 * vcm amplifier, pfet pair into an nfet mirror
 * vcmsense is taken at the far end of the vcm route, where the clamps draw their current.
-* The tail grows thirteenfold while fgrst is high, so the amplifier can slew the Miller capacitor.
-xat atail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA tail, two units
-xatb atail gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 uA more in reset
-xa1 ad vcmsense atail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 1 um for offset, 2 uA each
-xa2 ao vref atail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 1 um for offset, 2 uA each
-xam1 ad ad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror at 2 uA, L = 2 um
-xam2 ao ad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror at 2 uA, L = 2 um
+xat atail ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of xtd, 1.4 uA awake, 8.5 uA in reset
+xa1 ad vcmsense atail atail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ under 0.11 uA/um, V_SG 0.66 V at ss and -20 C
+xa2 ao vref atail atail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ under 0.11 uA/um, V_SG 0.66 V at ss and -20 C
+xam1 ad ad vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ V_GS near that of xon in both states
+xam2 ao ad vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ V_GS near that of xon in both states
 xaoff ao enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the stage off asleep
 
 * Miller compensation with a nulling resistor
-xcc vcm cz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF Miller capacitor
-xrz cz ao vss sky130_fd_pr__res_high_po w=1 l=10 $ 10 kOhm, puts the zero in the left half-plane
+* Rz is well above 1/gm of the reset sink, so its zero lands near 10 MHz in reset and
+* cancels most of the clamped load's pole. Awake it still lies above 1/gm of xon.
+xcc cz vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, 11 MHz crossing in reset at tt
+xrz ao cz vss sky130_fd_pr__res_high_po w=1 l=97 $ 32 kOhm
 
 * vcm output stage
-* Awake it idles at 4 uA. While fgrst is high the pull-up adds 120 uA, so vcm charges the
-* clamped nodes in about 90 ns and can source and sink 60 uA.
-xon vcm ao vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sinks the reset pull-up and 60 uA more
-xop vcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA idle pull-up
-xopb vcm gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 120 uA pull-up in reset
+* While clamp is high xonb joins xon and the pull-up grows a hundredfold. Both sinks run
+* near the density of the mirror in each state, so vcm holds the same offset in reset
+* and awake.
+xon vcm ao vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ sinks the 4.4 uA awake pull-up
+xonb vcm gon vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=7 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 16 xon, sinks the pull-up and the early reset surge
+xgn gon clamp ao vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half of the switch, a few kOhm into 0.1 pF
+xgp gon clampb ao vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the switch
+xgo gon clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds xonb off awake
+xop vcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 4 uA awake
+xopb vcm gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 nf=5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 0.47 mA in reset at tt, keeps xonb conducting while sourcing 60 uA
 xoffc vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vcm to ground asleep
-
-* vcm pre-charge follower
-* Its gate sits one replica V_GS above vref, so it charges the clamped nodes fast from ground
-* and fades to 4 uA as vcm reaches vref. xfs returns the replica current that xfd pushes
-* into the divider.
-xfp gf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA, one unit
-xfd gf gf vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the follower at its fade-out current
-xfs vref vnd vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=3 ad=0.18 as=0.18 pd=2.0 ps=2.0 $ returns the 2 uA of xfd
-xff vdd gf vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xfd, 4 uA at vcm = vref
-xfo gf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the follower off asleep
-
-* vcm decoupling, keeps the loop stable with the clamps open
-xcd vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 
 * wire loads, estimated
 cwpcore pcore vss 10f
@@ -320,6 +319,12 @@ cwgbp gbp vss 30f
 cwgbr gbr vss 30f
 cwvbr vbr vss 20f
 cwvcmi vcm vss 20f
-* MIM bottom plate of xcc on cz, 15% of 0.5 pF
-cbpcz cz vss 80f
+cwvref vref vss 20f
+cwptb ptb vss 10f
+* n-well of the pair on atail
+cwatail atail vss 40f
+cwao ao vss 10f
+cwgon gon vss 10f
+* MIM bottom plate of xcc on vcm, 15% of 0.5 pF
+cbpcc vcm vss 75f
 .ends mudif_bias
