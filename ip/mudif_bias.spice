@@ -300,8 +300,8 @@ xrz ao cz vss sky130_fd_pr__res_high_po w=1 l=97 $ 32 kOhm
 * While clamp is high xonb joins xon and the pull-up grows a hundredfold. Both sinks run
 * near the density of the mirror in each state, so vcm holds the same offset in reset
 * and awake.
-xon vcm ao vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ sinks the 4.4 uA awake pull-up
-xonb vcm gon vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=7 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 16 xon, sinks the pull-up and the early reset surge
+xon vcm ao vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ sinks the 4.4 uA awake pull-up
+xonb vcm gon vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 16 xon, sinks the pull-up and the early reset surge
 xgn gon clamp ao vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half of the switch, a few kOhm into 0.1 pF
 xgp gon clampb ao vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the switch
 xgo gon clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds xonb off awake
