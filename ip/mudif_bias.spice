@@ -265,7 +265,7 @@ xfm20 mf20 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xlm vfgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
 * vcm reference, 0.4 vdd
-xvt vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider switch, under 1% of a unit
+xvt vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ divider switch, about 1 kOhm, 0.2% of the divider
 xv1 vtop vd1 vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
 xv2 vd1 vd2 vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
 xv3 vd2 vref vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
@@ -278,14 +278,14 @@ xv5 vd3 vss vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in th
 * five times the awake current while clamp is high, for slew rate in reset.
 xtn ptb vnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest copy of xnb, 1.4 uA awake
 xtnb ptb gbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=3 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five xtn, reset only
-xtd ptb ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 uA/um at most, settles within the bias start-up
+xtd ptb ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.04 uA/um awake, 0.2 uA/um in reset at tt
 xtoff ptb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls ptb to vdd asleep
 
 * vcm amplifier, pfet pair into an nfet mirror
 * vcmsense is taken at the far end of the vcm route, where the clamps draw their current.
 xat atail ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of xtd, 1.4 uA awake, 8.5 uA in reset
-xa1 ad vcmsense atail atail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ under 0.11 uA/um, V_SG 0.66 V at ss and -20 C
-xa2 ao vref atail atail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ under 0.11 uA/um, V_SG 0.66 V at ss and -20 C
+xa1 ad vcmsense atail atail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.1 uA/um in reset at tt, V_SG 0.67 V at ss and -20 C
+xa2 ao vref atail atail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.1 uA/um in reset at tt, V_SG 0.67 V at ss and -20 C
 xam1 ad ad vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ V_GS near that of xon in both states
 xam2 ao ad vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ V_GS near that of xon in both states
 xaoff ao enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the stage off asleep
@@ -294,7 +294,7 @@ xaoff ao enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * Rz is well above 1/gm of the reset sink, so its zero lands near 10 MHz in reset and
 * cancels most of the clamped load's pole. Awake it still lies above 1/gm of xon.
 xcc cz vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, 11 MHz crossing in reset at tt
-xrz ao cz vss sky130_fd_pr__res_high_po w=1 l=97 $ 32 kOhm
+xrz ao cz vss sky130_fd_pr__res_high_po w=1 l=97 $ 32 kOhm, twice 1/gm of xon awake
 
 * vcm output stage
 * While clamp is high xonb joins xon and the pull-up grows a hundredfold. Both sinks run
