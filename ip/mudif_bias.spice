@@ -293,11 +293,11 @@ xaoff ao enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * Miller compensation with a nulling resistor
 * Rz is well above 1/gm of the reset sink, so its zero lands near 10 MHz in reset and
 * cancels most of the clamped load's pole. Awake it still lies above 1/gm of xon.
-xcc cz vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, 11 MHz crossing in reset at tt
+xcc cz vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, 14 MHz crossing in reset at tt
 xrz ao cz vss sky130_fd_pr__res_high_po w=1 l=97 $ 32 kOhm, twice 1/gm of xon awake
 
 * vcm output stage
-* While clamp is high xonb joins xon and the pull-up grows a hundredfold. Both sinks run
+* While clamp is high xonb joins xon and the pull-up grows eightyfold. Both sinks run
 * near the density of the mirror in each state, so vcm holds the same offset in reset
 * and awake.
 xon vcm ao vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ sinks the 4.4 uA awake pull-up
@@ -306,7 +306,7 @@ xgn gon clamp ao vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xgp gon clampb ao vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the switch
 xgo gon clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds xonb off awake
 xop vcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 4 uA awake
-xopb vcm gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 nf=5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 0.47 mA in reset at tt, keeps xonb conducting while sourcing 60 uA
+xopb vcm gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 nf=5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 0.35 mA in reset at tt, keeps xonb conducting while sourcing 60 uA
 xoffc vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vcm to ground asleep
 
 * wire loads, estimated
