@@ -303,11 +303,11 @@ xrz ao cz vss sky130_fd_pr__res_high_po w=1 l=97 $ 32 kOhm, twice 1/gm of xon aw
 xon vcm ao vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ sinks the 4.4 uA awake pull-up
 xonb vcm gon vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 16 xon, sinks the pull-up and the early reset surge
 xgn gon clamp ao vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half of the switch, a few kOhm into 0.1 pF
-xgp gon clampb ao vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the switch
+xgp gon clampb ao vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half, carries the switch while ao is high
 xgo gon clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds xonb off awake
 xop vcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 4 uA awake
 xopb vcm gbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 nf=5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 0.35 mA in reset at tt, keeps xonb conducting while sourcing 60 uA
-xoffc vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vcm to ground asleep
+xoffc vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vcm to ground asleep, 20 mV with 20 uA of photocurrent
 
 * wire loads, estimated
 cwpcore pcore vss 10f
