@@ -15,9 +15,9 @@ FIRST_CODE = 4
 SEARCH_UA = 10
 CONDITIONS = smallsignal.Conditions(temp=27, vdd=1.5)
 
-# Cutoff ratio from one code to the next; the trim string steps g_me by 7.9% a code.
-# A higher code gives a higher cutoff.
-CODE_STEP = 1.079
+# Cutoff ratio from one code to the next, as the trim string gives it on the extracted core
+# (doc/trim_table.rst). A higher code gives a higher cutoff.
+CODE_STEP = 1.073
 
 
 def offset(hertz):

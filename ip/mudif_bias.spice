@@ -16,14 +16,14 @@ xna4 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 p
 * trim string, tap k gives R4 * 1.079^(4 - k)
 * The first segment carries most of R, so the contact heads of the short ones matter
 * little. Each segment is 325 Ohm/um plus 380 Ohm of heads at w = 1 um.
-xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=28.3 $ 7.6 kOhm, most of R
-xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=0.969 $ one 7.9% trim step
-xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=1.173 $ one 7.9% trim step
-xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=1.402 $ one 7.9% trim step
-xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=1.632 $ one 7.9% trim step
-xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=1.861 $ one 7.9% trim step
-xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=2.117 $ one 7.9% trim step
-xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=2.435 $ one 7.9% trim step
+xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=24.68 $ 7.6 kOhm, most of R
+xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=1.64 $ one 7.9% trim step
+xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=1.94 $ one 7.9% trim step
+xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=2.27 $ one 7.9% trim step
+xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=2.64 $ one 7.9% trim step
+xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=3.05 $ one 7.9% trim step
+xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=3.5 $ one 7.9% trim step
+xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=4.0 $ one 7.9% trim step
 
 * trim complements
 xi0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
@@ -151,31 +151,31 @@ xgrp gbr clampb vbr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=1
 xgro gbr clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
 * vfgi replica, half an input device at half its current, eight boosts for 3.5 pF of gates
-xsi vfgi vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+xsi vfgi vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
 xri vfgi vfgi if0 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the replica
 xfi0 if0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
-xsib1 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xsib1 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib1 vfgi vfgi if1 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
 xfi1 if1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib2 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xsib2 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib2 vfgi vfgi if2 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
 xfi2 if2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib3 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xsib3 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib3 vfgi vfgi if3 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
 xfi3 if3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib4 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xsib4 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib4 vfgi vfgi if4 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
 xfi4 if4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib5 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xsib5 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib5 vfgi vfgi if5 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
 xfi5 if5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib6 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xsib6 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib6 vfgi vfgi if6 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
 xfi6 if6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib7 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xsib7 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib7 vfgi vfgi if7 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
 xfi7 if7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib8 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost source
+xsib8 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib8 vfgi vfgi if8 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
 xfi8 if8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xli vfgi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
@@ -222,70 +222,100 @@ xrob12 vfgo vfgo of12 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6
 xfo12 of12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlo vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
-* vfgm replica, a CMFF device at its current, twenty boosts for 10 pF of gates
+* vfgm replica, a CMFF device at its current, thirty boosts for 14 pF of gates
 xsm vfgm vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
-xrm vfgm vfgm mf0 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ the replica
+xrm vfgm vfgm mf0 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ the replica
 xfm0 mf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xsmb1 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb1 vfgm vfgm mf1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb1 vfgm vfgm mf1 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm1 mf1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb2 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb2 vfgm vfgm mf2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb2 vfgm vfgm mf2 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm2 mf2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb3 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb3 vfgm vfgm mf3 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb3 vfgm vfgm mf3 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm3 mf3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb4 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb4 vfgm vfgm mf4 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb4 vfgm vfgm mf4 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm4 mf4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb5 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb5 vfgm vfgm mf5 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb5 vfgm vfgm mf5 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm5 mf5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb6 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb6 vfgm vfgm mf6 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb6 vfgm vfgm mf6 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm6 mf6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb7 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb7 vfgm vfgm mf7 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb7 vfgm vfgm mf7 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm7 mf7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb8 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb8 vfgm vfgm mf8 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb8 vfgm vfgm mf8 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm8 mf8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb9 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb9 vfgm vfgm mf9 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb9 vfgm vfgm mf9 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm9 mf9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb10 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb10 vfgm vfgm mf10 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb10 vfgm vfgm mf10 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm10 mf10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb11 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb11 vfgm vfgm mf11 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb11 vfgm vfgm mf11 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm11 mf11 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb12 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb12 vfgm vfgm mf12 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb12 vfgm vfgm mf12 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm12 mf12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb13 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb13 vfgm vfgm mf13 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb13 vfgm vfgm mf13 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm13 mf13 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb14 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb14 vfgm vfgm mf14 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb14 vfgm vfgm mf14 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm14 mf14 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb15 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb15 vfgm vfgm mf15 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb15 vfgm vfgm mf15 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm15 mf15 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb16 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb16 vfgm vfgm mf16 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb16 vfgm vfgm mf16 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm16 mf16 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb17 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb17 vfgm vfgm mf17 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb17 vfgm vfgm mf17 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm17 mf17 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb18 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb18 vfgm vfgm mf18 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb18 vfgm vfgm mf18 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm18 mf18 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb19 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb19 vfgm vfgm mf19 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb19 vfgm vfgm mf19 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm19 mf19 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsmb20 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb20 vfgm vfgm mf20 vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ boost replica
+xrmb20 vfgm vfgm mf20 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
 xfm20 mf20 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb21 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb21 vfgm vfgm mf21 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm21 mf21 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb22 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb22 vfgm vfgm mf22 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm22 mf22 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb23 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb23 vfgm vfgm mf23 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm23 mf23 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb24 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb24 vfgm vfgm mf24 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm24 mf24 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb25 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb25 vfgm vfgm mf25 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm25 mf25 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb26 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb26 vfgm vfgm mf26 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm26 mf26 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb27 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb27 vfgm vfgm mf27 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm27 mf27 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb28 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb28 vfgm vfgm mf28 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm28 mf28 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb29 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb29 vfgm vfgm mf29 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm29 mf29 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsmb30 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrmb30 vfgm vfgm mf30 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xfm30 mf30 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlm vfgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
 * vcm reference, 0.4 vdd

@@ -160,10 +160,8 @@ xcxn38 fgin inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ cross unit
 * Q-compensation units, 1% of the gate each
 xcqp1 fgip inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
 xcqp2 fgip inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
-xcqp3 fgip inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
 xcqn1 fgin inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
 xcqn2 fgin inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
-xcqn3 fgin inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
 * control input to ground
 xckip1 fgip vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckip2 fgip vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
@@ -171,8 +169,8 @@ xckin1 fgin vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckin2 fgin vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 
 * input pair sources
-xmsip inp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 2 uA units
-xmsin inn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 2 uA units
+xmsip inp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four 2 uA units
+xmsin inn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four 2 uA units
 
 * output floating gates, own node and control
 xmoap oap fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 6.6
@@ -231,16 +229,16 @@ xckon1 fgon vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckon2 fgon vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 
 * CMFF mirror on one floating gate, diodes by coupling to the sense node
-xmdp vs fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ diode
-xmdn vs fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ diode
-xmcap oap fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy
-xmcan oan fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy
-xmcbp obp fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy
-xmcbn obn fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy
-xmcc1p ocp fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy
-xmcc1n ocn fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy
-xmcc2p ocp fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy
-xmcc2n ocn fgm vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6 ad=0.64 as=0.64 pd=5.18 ps=5.18 $ copy
+xmdp vs fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ diode
+xmdn vs fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ diode
+xmcap oap fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ copy
+xmcan oan fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ copy
+xmcbp obp fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ copy
+xmcbn obn fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ copy
+xmcc1p ocp fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ copy
+xmcc1n ocn fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ copy
+xmcc2p ocp fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ copy
+xmcc2n ocn fgm vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ copy
 xcm1 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
 xcm2 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
 xcm3 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
@@ -271,6 +269,16 @@ xcm27 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
 xcm28 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
 xcm29 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
 xcm30 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm31 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm32 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm33 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm34 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm35 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm36 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm37 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm38 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm39 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
+xcm40 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit
 xckm1 fgm vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckm2 fgm vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 
