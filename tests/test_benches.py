@@ -439,10 +439,10 @@ def test_node_capacitance_matches_the_ac_admittance(tmp_path):
 def test_hold_finds_every_element_on_each_gate():
     cells = channel_library()
     found = {gate.name: gate for gate in hold.gates(cells, netlist.top_level(hold.circuit(4)))}
-    # 38 own, 38 cross, 3 Q and 2 control units; 20 and 2; 30 and 2
-    assert (len(found["fgip"].capacitors), len(found["fgip"].gated)) == (81, 1)
+    # 38 own, 38 cross, 2 Q and 2 control units; 20 and 2; 40 and 2
+    assert (len(found["fgip"].capacitors), len(found["fgip"].gated)) == (80, 1)
     assert (len(found["fgop"].capacitors), len(found["fgop"].gated)) == (22, 5)
-    assert (len(found["fgm"].capacitors), len(found["fgm"].gated)) == (32, 10)
+    assert (len(found["fgm"].capacitors), len(found["fgm"].gated)) == (42, 10)
     assert sorted((kind, level, terminal) for _, kind, level, terminal in found["fgip"].switches) == [
         (-1, "vfgi", "drain"), (1, "vfgi", "drain")]
     assert sorted(level for _, _, level, _ in found["fgm"].switches) == ["vfgm", "vfgm"]
