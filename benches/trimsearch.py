@@ -17,7 +17,7 @@ CONDITIONS = smallsignal.Conditions(temp=27, vdd=1.5)
 
 # Cutoff ratio from one code to the next, as the trim string gives it on the extracted core
 # (doc/trim_table.rst). A higher code gives a higher cutoff.
-CODE_STEP = 1.073
+CODE_STEP = 1.079
 
 
 def offset(hertz):

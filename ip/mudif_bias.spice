@@ -16,14 +16,14 @@ xna4 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 p
 * trim string, tap k gives R4 * 1.079^(4 - k)
 * The first segment carries most of R, so the contact heads of the short ones matter
 * little. Each segment is 325 Ohm/um plus 380 Ohm of heads at w = 1 um.
-xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=24.68 $ 7.6 kOhm, most of R
-xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=1.64 $ one 7.9% trim step
-xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=1.94 $ one 7.9% trim step
-xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=2.27 $ one 7.9% trim step
-xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=2.64 $ one 7.9% trim step
-xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=3.05 $ one 7.9% trim step
-xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=3.5 $ one 7.9% trim step
-xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=4.0 $ one 7.9% trim step
+xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=24.01 $ 7.6 kOhm, most of R
+xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=1.825 $ one 7.9% trim step
+xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=2.17 $ one 7.9% trim step
+xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=2.56 $ one 7.9% trim step
+xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=3.0 $ one 7.9% trim step
+xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=3.49 $ one 7.9% trim step
+xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=4.03 $ one 7.9% trim step
+xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=4.64 $ one 7.9% trim step
 
 * trim complements
 xi0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
