@@ -23,56 +23,56 @@ at 27 C and 1.5 V. The trim error is the trimmed cutoff's distance from 5.0 MHz.
      - 1.575 V (%)
      - Trim error (%)
    * - ss, high
-     - 4.15
-     - 7
-     - 4.65
-     - +1.7
-     - -7.8
-     - -2.0
-     - +1.8
-     - 7.2
-   * - ss, low
-     - 5.85
-     - 1
-     - 4.79
-     - +0.1
-     - -3.1
-     - -1.6
-     - +1.4
-     - 4.3
-   * - tt, high
-     - 4.29
-     - 7
-     - 4.80
-     - +1.9
-     - -12.0
-     - -1.7
-     - +1.5
-     - 4.1
-   * - tt, low
-     - 6.03
-     - 0
-     - 4.67
-     - -0.0
-     - -2.5
-     - -1.6
-     - +1.5
-     - 6.8
-   * - ff, high
-     - 4.42
-     - 7
-     - 4.93
-     - +2.7
-     - -21.2
-     - -1.9
-     - +1.7
-     - 1.4
-   * - ff, low
-     - 6.18
-     - 0
+     - 4.22
+     - 6
      - 4.82
-     - +0.5
-     - -3.8
+     - +1.1
+     - -4.1
+     - -1.8
+     - +1.5
+     - 3.8
+   * - ss, low
+     - 5.97
+     - 2
+     - 4.90
+     - -0.1
+     - -2.2
+     - -1.6
+     - +1.5
+     - 2.0
+   * - tt, high
+     - 4.36
+     - 6
+     - 4.98
+     - +1.5
+     - -4.1
+     - -1.7
+     - +1.4
+     - 0.4
+   * - tt, low
+     - 6.16
+     - 1
+     - 4.66
+     - -0.4
      - -1.4
-     - +1.3
+     - -1.5
+     - +1.5
+     - 7.1
+   * - ff, high
+     - 4.52
+     - 5
+     - 4.73
+     - +1.1
+     - -3.2
+     - -1.5
+     - +1.2
+     - 5.5
+   * - ff, low
+     - 6.36
+     - 1
+     - 4.82
+     - +0.1
+     - -1.6
+     - -1.3
+     - +1.2
      - 3.6

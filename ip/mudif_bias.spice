@@ -2,28 +2,29 @@
 .subckt mudif_bias vdd vss en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcmsense
 
 * constant-gm core
-* xnb sits at the density of the output floating gates (tools/gmid nfet_01v8 L=2, 2 uA/um,
-* gm/ID 10), so their gm follows 1/R. The core pfets run at half the unit density to keep
-* xna out of triode at ss and -20 C.
-xpa pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
-xpb vn pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, half the unit density for headroom
-xnb vn vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA, the output floating-gate density
+* xnb is the output device at its current (8 uA at gm/ID 8.1), so their gm follows 1/R.
+* The core pfets run at 1 uA/um and L = 2 um to keep xna out of triode at ss and -20 C, and
+* carry little gate capacitance, so the core settles within about 50 ns of its kick.
+xpa pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, L = 2 um for a fast core
+xpb vn pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, L = 2 um for a fast core
+xnb vn vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA, the output device
 xna1 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
 xna2 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
 xna3 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
 xna4 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
 
-* trim string, tap k gives R4 * 1.079^(4 - k)
-* The first segment carries most of R, so the contact heads of the short ones matter
-* little. Each segment is 325 Ohm/um plus 380 Ohm of heads at w = 1 um.
-xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=24.01 $ 7.6 kOhm, most of R
-xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=1.825 $ one 7.9% trim step
-xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=2.17 $ one 7.9% trim step
-xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=2.56 $ one 7.9% trim step
-xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=3.0 $ one 7.9% trim step
-xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=3.49 $ one 7.9% trim step
-xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=4.03 $ one 7.9% trim step
-xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=4.64 $ one 7.9% trim step
+* trim string, tap k gives R4 * 1.117^(4 - k) with the switches
+* A step of 11.7% in R moves the cutoff of the extracted core by 7.9% a code, so the six
+* process and passives cases of doc/trim_table.rst choose codes 1 to 6. Each segment is
+* 325 Ohm/um plus 380 Ohm of heads at w = 1 um, and the tree adds about 120 Ohm.
+xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=24.01 $ 8.2 kOhm, most of R at code 7
+xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=1.825 $ 0.97 kOhm, one 11.7% step
+xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=2.17 $ 1.09 kOhm, one 11.7% step
+xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=2.56 $ 1.21 kOhm, one 11.7% step
+xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=3.0 $ 1.35 kOhm, one 11.7% step
+xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=3.49 $ 1.51 kOhm, one 11.7% step
+xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=4.03 $ 1.69 kOhm, one 11.7% step
+xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=4.64 $ 1.89 kOhm, one 11.7% step
 
 * trim complements
 xi0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
@@ -34,7 +35,7 @@ xi2n trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xi2p trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near-symmetric trip point
 
 * tap select tree
-* Three switches of about 40 Ohm each lie in series with R, 1% of it at code 7.
+* Three switches of about 40 Ohm each lie in series with R, 1.5% of it at code 7.
 xs2h h1 trim2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 40 Ohm on
 xs2l h0 trim2b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 40 Ohm on
 xs1a q3 trim1 h1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 40 Ohm on
@@ -64,14 +65,14 @@ xoffp pcore en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58
 xoffn vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vn to ground asleep
 
 * distribution diode
-* Every copy hangs on vnd, not on the core, so the core's own loop carries only xnb and
-* settles within the reset window.
+* Every copy hangs on vnd, not on the core. With the copies on vn, the core settled with a
+* 53 ns time constant at tt and the levels still moved by several mV at the fall of fgrst.
 xpc vnd pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 16 uA, twice xpb
 xnbd1 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb
 xnbd2 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb
 xoffnd vnd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vnd to ground asleep
 
-* vbp distribution, 8 units (16 uA)
+* vbp distribution, four 2 uA units
 xnd vbp vnd ndf0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA
 xfnd0 ndf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four 2 uA units
@@ -89,7 +90,7 @@ xgpn gbp clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 xgpp gbp clampb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half of the boost gate switch
 xgpo gbp clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
-* vbp boost, 40 units more
+* vbp boost, 80 uA more, so vbp settles within the reset window at ss and -20 C
 xndb1 vbp vnd ndf1 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
 xfndb1 ndf1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xndb2 vbp vnd ndf2 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA in reset
@@ -150,9 +151,9 @@ xgrn gbr clamp vbr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 xgrp gbr clampb vbr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet half
 xgro gbr clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
-* vfgi replica, half an input device at half its current, eight boosts for 3.5 pF of gates
-xsi vfgi vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
-xri vfgi vfgi if0 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the replica
+* vfgi replica, half an input device at half its current, eight boosts for 4 pF of gates
+xsi vfgi vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
+xri vfgi vfgi if0 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half an input device
 xfi0 if0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xsib1 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
 xrib1 vfgi vfgi if1 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
@@ -182,7 +183,7 @@ xli vfgi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * vfgo replica, an output device at its current, twelve boosts for 11 pF of gates
 xso vfgo vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
-xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the replica
+xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ an output device
 xfo0 of0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xsob1 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
 xrob1 vfgo vfgo of1 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost replica
@@ -224,7 +225,7 @@ xlo vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * vfgm replica, a CMFF device at its current, thirty boosts for 14 pF of gates
 xsm vfgm vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
-xrm vfgm vfgm mf0 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ the replica
+xrm vfgm vfgm mf0 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ a CMFF device
 xfm0 mf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xsmb1 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
 xrmb1 vfgm vfgm mf1 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica

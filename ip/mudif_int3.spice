@@ -3,7 +3,7 @@
 * pair C drives the load at twice the unit, from its own sources on vbp
 xcore vdd vss p n ap an bp bn cp cn vbp vbp vfgi vfgo vfgm vcm fgrst fgrstb clamp clampb mudif_intcore
 
-* integrating capacitors, tau3 = tau1 = 59.3 ns
+* integrating capacitors, tau3 = tau1 = 59.3 ns, the photodiode's 2 pF of int1
 xcip p vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pF integrating capacitor
 xcin n vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pF integrating capacitor
 .ends mudif_int3
