@@ -120,3 +120,112 @@ marked *open* has no covering run yet, and stands in ``signoff/pending``.
        clamps open, and ``pm_deg`` is the worst of every loop.
      - ``stability`` row (``pm_vcm_source_deg``, ``pm_vcm_sink_deg``, ``pm_vcm_awake_deg``); the
        stab bench also prints ``vcm_load_step_mv``.
+
+Second review
+-------------
+
+The first build was then read as a whole, with its waveforms, its trim searches and runs at
+crossings and sequences that the locked corners do not cover, and the revised plan was read once
+more by a reviewer who had no part in it. Its findings are numbered 13 to 26, apart from the cases
+R13 to R16 above. Each covering run below is on the extracted core with the other blocks as
+schematics, from the last whole ``signoff run signoff/mudif.toml`` unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The cutoff search settled its gates at the corner but ran its AC at 27 C and 1.5 V, so it
+       read 2.94 MHz at ss_cold and chose code 5 at ff, -20 C, 1.575 V where code 0 was right.
+     - high
+     - Every small-signal run settles its gates at its own temperature and supply.
+     - ``cutoff`` row at ss_hot and ff_cold (4.51 and 5.32 MHz); the test that each search deck
+       pair carries 27 C and 1.5 V and each corner pair the corner's own conditions.
+   * - 14
+     - Minimum nfet_01v8_lvt reset switches left the output gates 26 to 38 mV below their level at
+       ss_cold, and the vfgo boost node sat at 1.14 V.
+     - high
+     - Transmission-gate resets with each pfet's well on its level; boosts are replicas on the
+       level node itself; the gates are judged on their own voltage.
+     - ``wake`` bench, worst gate error by class, at most 0.38 mV at every locked corner.
+   * - 15
+     - At ff, 85 C, 1.425 V the vcm amplifier's tail ran out of headroom and vcm sat at 0.31 V in
+       reset.
+     - high
+     - A wide low-density pfet pair with its own tail diode, and a reset sink at the mirror's density.
+     - ``doc/crossings.rst``, ff, 85 C, 1.425 V: vcm within 0.61 mV, ripple 0.72 dB; ``stab``
+       bench's load step, at most 0.36 mV.
+   * - 16
+     - Noise 38.4 nA at tt and 46.0 nA at ff_hot against 25 nA.
+     - high
+     - One CMFF gate, larger copies, k_o 0.85, less core capacitance on each node; three
+       recorded attempts (``doc/design_notes.rst``).
+     - open: ``noise`` row, 28.5 to 39.7 nA, in ``signoff/pending`` with its analysis.
+   * - 17
+     - The trim range was used end to end at 27 C, and a fixed code drifted by -11.5% to 85 C at ss.
+     - medium
+     - ss_hot and ff_cold locked; a 7.9% step centred on the measured spread, codes 1 to 6.
+     - ``cutoff`` row at five corners; ``doc/trim_table.rst``. Half a step and the worst drift come
+       to 9.9% against the plan's 9%, listed in ``signoff/pending``.
+   * - 18
+     - vcm overshot by 230 to 270 mV after bias_en and moved by up to 270 mV over the last 200 ns of
+       reset.
+     - medium
+     - The buffer of finding 15.
+     - ``wake`` bench, ``vcm_error_mv`` over the last 100 ns, at most 2.8 mV at every locked corner.
+   * - 19
+     - The hold bench counted only each switch's channel current and read 3e-10 mV.
+     - medium
+     - Channel, junction, GIDL and gate currents at whichever end of each switch holds the gate,
+       with gmin stated in the deck.
+     - ``hold`` row at five corners (at most 0.22 mV) and in ``signoff/mudif_intcore.toml``; the
+       known-answer tests of the drain and source formulas.
+   * - 20
+     - The CMFF mirror sat on two floating gates, reset separately, so their errors reached the
+       outputs as a differential offset.
+     - low
+     - One floating gate for the whole mirror.
+     - ``cmrr`` bench, ``offset_na`` over 16 samples; LVS of the drawn core.
+   * - 21
+     - The DC transimpedance moved from 168 to 240 mV for 20 uA over the healthy crossings.
+     - low
+     - Given per corner and code in the datasheet, and covered by the model.
+     - open: the datasheet and the model come later; the ``wake`` bench prints ``output_mv``, 163
+       to 212 mV over the locked corners.
+   * - 22
+     - ready rises with the clamp release, 0.43 to 0.61 us before the output is within 1%.
+     - low
+     - The datasheet defines ready as the clamp release and gives the settling after it.
+     - open: the datasheet comes later; the ``wake`` bench prints ``ready_us`` (0.41 us) and
+       ``settle_us`` (0.83 to 0.86 us).
+   * - 23
+     - Terminating int1 by its input pair's imbalance raises its gm by a third at 20 uA, turns common
+       mode into loss, and worsens ripple and noise.
+     - high
+     - Dropped; int1 keeps pair B on its own output gate.
+     - ``noise`` and ``ripple`` rows at 0 and 20 uA.
+   * - 24
+     - One CMFF gate with copies at four times an output device's area needs about 20 pC at ss_cold,
+       longer than the reset window from the first build's boost.
+     - medium
+     - Copies of 20 um2; thirty boost replicas on vfgm; wider reset pairs on the CMFF gate.
+     - ``wake`` bench, CMFF gate error at most 0.38 mV; vfgm is 1.13 mV from its final value at
+       ss_cold, listed in ``signoff/pending``.
+   * - 25
+     - Only cutoff and noise ran trimmed, so the other benches showed 4 to 5 uA of copy current where
+       the trimmed product had 1.3 to 2.3 uA.
+     - medium
+     - wake, func, stab and hold run at their own short search's code and print the copy floor and
+       the tightest V_DS margin; crossings at codes 0 and 7.
+     - ``wake`` bench, 1.39 uA at ff_cold and 3.0 uA or more elsewhere, listed in
+       ``signoff/pending``; ``doc/crossings.rst``.
+   * - 26
+     - A second coupling ratio for some integrators cannot come from one drawn core.
+     - medium
+     - One core with one ratio.
+     - LVS of the one drawn core in ``signoff/mudif_intcore.toml``, used by all three integrators.

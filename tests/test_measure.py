@@ -1,7 +1,6 @@
 """Bench measurement tests."""
 
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -15,10 +14,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-import post  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-FIGURE_LINE = re.compile(r"[A-Za-z_][A-Za-z0-9_]* = -?[0-9.]+(e[-+][0-9]+)?")
 
 # Each file in tests/cases is what its deck below wrote when run as `ngspice -b DECK` with
 # ngspice 45 in that folder. test_case_matches_its_deck runs every deck again.
@@ -137,14 +134,6 @@ def ladder_response(f):
     branch = s * inductance + tail
     head = 1.0 / (s * capacitance + 1.0 / branch)
     return 2.0 * head / (source + head) * tail / branch
-
-
-def run_post(argv, capsys):
-    code = post.main(argv)
-    lines = capsys.readouterr().out.splitlines()
-    for line in lines:
-        assert FIGURE_LINE.fullmatch(line), line
-    return code, dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
 
 
 def garble(tmp_path, case, row, replace):
@@ -482,28 +471,29 @@ def test_phase_margin_rejects_loop_without_crossing():
         measure.phase_margin(SWEEP, 0.5 / (1.0 + 1j * SWEEP / 1e6))
 
 
-# Command line on ngspice records
+# Measurements of ngspice records
 
-def test_post_settle(capsys):
-    code, figures = run_post(
-        ["settle", str(CASES / "settle_rc.txt"), "--start", "v(en)", "--signal", "v(out)"], capsys)
-    assert code == 0
-    assert figures == {"settle_us": pytest.approx(100e-9 * math.log(100.0) * 1e6, rel=2e-3)}
+def test_settling_of_the_recorded_rc_step():
+    columns = measure.read_wrdata(CASES / "settle_rc.txt", ["time", "v(en)", "v(out)"])
+    enable = columns["v(en)"]
+    start = measure.crossing_time(columns["time"], enable, 0.5 * (enable.max() + enable.min()), rising=True)
+    settle = measure.settling_time(columns["time"], columns["v(out)"], start, 0.01)
+    assert settle == pytest.approx(100e-9 * math.log(100.0), rel=2e-3)
 
 
-def test_post_tones(capsys):
+def test_tones_of_the_recorded_rc_lowpass():
     fc = pole(1e3, 80e-12)
-    expected = {frequency: -10.0 * math.log10(1.0 + (frequency / fc) ** 2) for frequency in (1e6, 10e6)}
-    code, figures = run_post(
-        ["tones", str(CASES / "tones_rc.txt"), "--signal", "v(out)", "--input", "v(in)",
-         "--freqs", "1e6,10e6", "--window", "1e-6,2e-6", "--name", "select_db"], capsys)
-    assert code == 0
-    assert figures["gain_1mhz_db"] == pytest.approx(expected[1e6], abs=0.01)
-    assert figures["gain_10mhz_db"] == pytest.approx(expected[10e6], abs=0.03)
-    assert figures["select_db"] == pytest.approx(expected[1e6] - expected[10e6], abs=0.03)
+    columns = measure.read_wrdata(CASES / "tones_rc.txt", ["time", "v(in)", "v(out)"])
+    gains = {}
+    for frequency, other in ((1e6, 10e6), (10e6, 1e6)):
+        out = measure.tone_amplitude(columns["time"], columns["v(out)"], frequency, 1e-6, 2e-6, other)
+        source = measure.tone_amplitude(columns["time"], columns["v(in)"], frequency, 1e-6, 2e-6, other)
+        gains[frequency] = 20.0 * math.log10(out / source)
+    for frequency, tolerance in ((1e6, 0.01), (10e6, 0.03)):
+        assert gains[frequency] == pytest.approx(-10.0 * math.log10(1.0 + (frequency / fc) ** 2), abs=tolerance)
 
 
-def test_post_ac(capsys):
+def test_cutoff_and_ripple_of_the_recorded_ladder():
     # Find the ladder's exact figures by bisection and a dense sweep
     low, high = 1e6, 1e7
     for _ in range(100):
@@ -515,64 +505,36 @@ def test_post_ac(capsys):
     edge = low / measure.CHEBYSHEV_EDGE_RATIO
     passband = 20.0 * np.log10(np.abs(ladder_response(np.logspace(0.0, math.log10(edge), 20001))))
 
-    code, figures = run_post(["ac", str(CASES / "chebyshev_ladder.txt"), "--signal", "v(out)"], capsys)
-    assert code == 0
-    assert figures["f3db_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
-    assert figures["ripple_db"] == pytest.approx(np.ptp(passband), abs=0.005)
+    columns = measure.read_wrdata(CASES / "chebyshev_ladder.txt", ["frequency", "v(out)"])
+    f3db = measure.cutoff_3db(columns["frequency"], columns["v(out)"])
+    ripple = measure.passband_ripple_db(columns["frequency"], columns["v(out)"], f3db / measure.CHEBYSHEV_EDGE_RATIO)
+    assert f3db == pytest.approx(low, rel=1e-3)
+    assert ripple == pytest.approx(np.ptp(passband), abs=0.005)
 
 
-def test_post_noise(capsys):
+def test_noise_of_the_recorded_resistor():
     density = math.sqrt(4.0 * BOLTZMANN * 300.15 / 10e3)
-    code, figures = run_post(
-        ["noise", str(CASES / "noise_resistor.txt"), "--density", "inoise_spectrum",
-         "--band", "1e4,5e6", "--name", "in_rms_na", "--scale", "1e9"], capsys)
-    assert code == 0
-    assert figures == {"in_rms_na": pytest.approx(density * math.sqrt(5e6 - 1e4) * 1e9, rel=1e-3)}
+    columns = measure.read_wrdata(CASES / "noise_resistor.txt", ["frequency", "inoise_spectrum"])
+    rms = measure.rms_noise(columns["frequency"], columns["inoise_spectrum"], 1e4, 5e6)
+    assert rms == pytest.approx(density * math.sqrt(5e6 - 1e4), rel=1e-3)
 
 
-@pytest.mark.parametrize("loops", ["loop_a,loop_b", "loop_b,loop_a"])
-def test_post_pm(loops, capsys):
+@pytest.mark.parametrize("order", [("loop_a", "loop_b"), ("loop_b", "loop_a")])
+def test_phase_margins_of_the_recorded_loops(order):
     first = pole(1e3, 15.9155e-9)
-    expected_a = two_pole_margin(100.0, first, pole(1e3, 15.9155e-12))
-    expected_b = two_pole_margin(100.0, first, pole(1e3, 159.155e-12))
-    code, figures = run_post(["pm", str(CASES / "loop_gains.txt"), "--loops", loops], capsys)
-    assert code == 0
-    assert figures["pm_loop_a_deg"] == pytest.approx(expected_a, abs=0.2)
-    assert figures["pm_loop_b_deg"] == pytest.approx(expected_b, abs=0.2)
-    assert figures["pm_deg"] == figures["pm_loop_b_deg"]
+    expected = {"loop_a": two_pole_margin(100.0, first, pole(1e3, 15.9155e-12)),
+                "loop_b": two_pole_margin(100.0, first, pole(1e3, 159.155e-12))}
+    columns = measure.read_wrdata(CASES / "loop_gains.txt", ["frequency", *order])
+    margins = {loop: measure.phase_margin(columns["frequency"], columns[loop]) for loop in order}
+    for loop in order:
+        assert margins[loop] == pytest.approx(expected[loop], abs=0.2)
+    assert measure.worst(margins, "min") == margins["loop_b"]
 
 
-def test_post_reads_relative_file_in_run_folder(capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
-    code, figures = run_post(["noise", "noise_resistor.txt", "--density", "inoise_spectrum",
-                              "--band", "1e4,5e6"], capsys)
-    assert code == 0
-    assert list(figures) == ["in_rms_na"]
-
-
-@pytest.mark.parametrize("argv", [
-    ["ac", "absent.txt", "--signal", "v(out)"],
-    ["ac", "{cases}/chebyshev_ladder.txt", "--signal", "v(outp)"],
-    ["ac", "{cases}/settle_rc.txt", "--signal", "v(out)"],
-    ["pm", "{cases}/noise_resistor.txt", "--loops", "inoise_spectrum"],
-    ["noise", "{cases}/noise_resistor.txt", "--density", "inoise_spectrum", "--band", "1e4,5e9"],
-    ["settle", "{cases}/tones_rc.txt", "--start", "v(in)", "--signal", "v(out)"],
-])
-def test_post_fails_without_figures(argv, capsys, tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    code, figures = run_post([field.format(cases=CASES) for field in argv], capsys)
-    assert code != 0
-    assert figures == {}
-
-
-def test_post_script_exits_non_zero_on_garbled_file(tmp_path):
+def test_garbled_record_fails_at_its_line(tmp_path):
     path = garble(tmp_path, "chebyshev_ladder.txt", 100, lambda line: line[:30])
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "post.py"), "ac", str(path), "--signal", "v(out)"],
-        capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert ":101:" in result.stderr
+    with pytest.raises(measure.MeasureError, match=":101:"):
+        measure.read_wrdata(path, ["frequency", "v(out)"])
 
 
 # Values and windows

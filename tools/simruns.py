@@ -46,6 +46,20 @@ def parse(text):
     return figures, rows, failures
 
 
+PRINTED = re.compile(r"(?m)^(?P<name>[A-Za-z_]\w*) = (?P<value>[-+0-9.eE]+)$")
+
+
+def printed(out, bench, where):
+    """Every figure a bench printed at one corner, read from its own log in the run folder,
+    because signoff's summary line shortens long lists."""
+    folder = ROOT / out / "spec" / bench / where.replace(" ", "_").replace("=", "_")
+    for name in ("command.log", "run.log"):
+        path = folder / name
+        if path.is_file():
+            return {match["name"]: float(match["value"]) for match in PRINTED.finditer(path.read_text())}
+    return None
+
+
 def sim(benches, corner, out, at=None, jobs=2):
     """Run benches at one corner and return its figures, row lines and failed runs."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(out), "-j", str(jobs)]

@@ -36,14 +36,27 @@ SHOWN = {
 }
 
 
+def out_folder(corner):
+    return f"build/crossings/{corner}"
+
+
 def run_crossing(crossing):
     corner, _ = crossing
-    return crossing, simruns.sim(BENCHES, corner, f"build/crossings/{corner}", jobs=3)
+    return crossing, simruns.sim(BENCHES, corner, out_folder(corner), jobs=3)
+
+
+def reread(crossing):
+    """The figures and rows of an earlier run of this crossing, from its folder."""
+    corner, _ = crossing
+    text = (simruns.ROOT / out_folder(corner) / "sim.txt").read_text()
+    return crossing, simruns.parse(text)
 
 
 def main():
+    # Reuse the runs already in build/crossings when asked, to rewrite the record alone
+    step = reread if "--reuse" in sys.argv[1:] else run_crossing
     with ThreadPoolExecutor(max_workers=3) as pool:
-        results = list(pool.map(run_crossing, CROSSINGS))
+        results = list(pool.map(step, CROSSINGS))
 
     lines = [
         "..",
@@ -56,20 +69,20 @@ def main():
         f"``signoff sim tools/corners.toml {' '.join(BENCHES)} --corner NAME``, on the netlists that",
         "signoff/mudif.toml lists. The verdicts are signoff's own lines against the specification's",
         "limits, misses included. A row that the locked corners hold at tt alone reports a miss at a",
-        "crossing that is not a failure of the design (supply_current, function_typical).",
+        "crossing that is not a failure of the design (supply_current, function_typical). The supply",
+        "bench runs at code 4 whatever the corner, and at the forced codes the cutoff row is not",
+        "expected to hold.",
         "",
     ]
     for (corner, meaning), (figures, rows, failures) in results:
         lines += [meaning, "-" * len(meaning), "", f"Corner ``{corner}``.", ""]
         for bench in BENCHES:
-            found = [values for (name, where), values in figures.items() if name == bench]
+            found = simruns.printed(out_folder(corner), bench, corner)
             if not found:
-                lines.append(f"- {bench}: no figures")
+                lines.append(f"- {bench}: no figures (the run failed; its log is under {out_folder(corner)})")
                 continue
-            shown = ", ".join(f"{key} {found[0][key]:.4g}" for key in SHOWN[bench] if key in found[0])
+            shown = ", ".join(f"{key} {found[key]:.4g}" for key in SHOWN[bench] if key in found)
             lines.append(f"- {bench}: {shown}")
-        for (name, where), body in failures:
-            lines.append(f"- {name} failed: {body}")
         lines += ["", "Rows:", ""]
         lines += [f"- {row}: {verdict}, {detail}" for row, verdict, detail in rows]
         lines.append("")

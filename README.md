@@ -21,30 +21,36 @@ floating gate to its level for 16 clock cycles, releases the node clamps and rai
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mudif.toml -j 8` of the schematic, with
-estimated wire loads, at the corners of `signoff/mudif.limits.toml` (tt: 1.5 V, 27 C; ss_cold:
-ss, 1.425 V, -20 C, high resistors and capacitors; ff_hot: ff, 1.575 V, 85 C, low resistors and
-capacitors). The integrator core is drawn and passes DRC and LVS, but no figure here is from its
-extracted layout yet.
+Every figure below comes from one `signoff run signoff/mudif.toml -j 8` at the five corners of
+`signoff/mudif.limits.toml`, with the integrator core simulated from its extracted layout
+(capacitance only) in all three integrators, and the bias, drivers and load as schematics. The
+corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C, high resistors and capacitors),
+ff_hot (ff, 1.575 V, 85 C, low resistors and capacitors), ss_hot (ss, 1.425 V, 85 C, high) and
+ff_cold (ff, 1.575 V, -20 C, low). Each bench that runs trimmed chooses its own code at 27 C and
+1.5 V: code 4 at tt, 6 at the ss corners and 1 at the ff corners.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Wake, enable to 1% of final with 20 uA (us) | at most 2.5 | 0.84 | 1.01 | 0.75 | met |
-| Cutoff, trimmed (MHz) | 4.4 to 5.6 | 4.73 | 3.82 | 5.22 | missed at ss_cold |
-| Passband ripple (dB) | at most 1.0 | 0.72 | 0.81 | 0.64 | met |
-| Floating-gate droop over 100 us (mV) | at most 5 | under 0.001 | under 0.001 | under 0.001 | met |
-| CMRR, 16 mismatch samples at tt, worst (dB) | at least 25 | 35.1 | | | met |
-| Supply current at tt, dark (uA) | at most 530 | 495 | | | met |
-| Power-down current (uA) | at most 2 | 0.0005 | 0.0002 | 0.079 | met |
-| Input noise, 10 kHz to 5 MHz (nA rms) | at most 25 | 38.4 | 45.7 | 46.0 | missed |
-| 1 MHz over 20 MHz gain (dB) | at least 30 | 42.7 | 52.1 | 38.3 | met |
-| Worst loop phase margin (deg) | at least 60 | 61.8 | 70.3 | 74.0 | met |
-| Bias start-up to 95% (ns) | at most 250 | 28.7 | 39.6 | 23.0 | met |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Wake, enable to 1% of final with 20 uA (us) | at most 2.5 | 0.83 | 0.85 | 0.84 | 0.85 | 0.83 | met |
+| Cutoff, trimmed, worst of 0 and 20 uA (MHz) | 4.4 to 5.6 | 5.19 | 4.78 | 4.80 | 4.51 | 5.32 | met |
+| Passband ripple, worst of 0 and 20 uA (dB) | at most 1.0 | 0.64 | 0.68 | 0.64 | 1.02 | 0.98 | missed at ss_hot |
+| Floating-gate droop over 100 us (mV) | at most 5 | 0.10 | 0.09 | 0.22 | 0.16 | 0.11 | met |
+| CMRR, 16 mismatch samples at tt, worst (dB) | at least 25 | 27.5 | | | | | met |
+| Supply current at tt, dark, code 4 (uA) | at most 530 | 516 | | | | | met |
+| Power-down current (uA) | at most 2 | 0.001 | 0.0003 | 0.26 | 0.006 | 0.0006 | met |
+| Input noise, 10 kHz to 5 MHz (nA rms) | at most 25 | 33.2 | 32.1 | 33.7 | 39.7 | 28.5 | missed |
+| 1 MHz over 20 MHz gain (dB) | at least 30 | 46.3 | 47.8 | 47.6 | 48.5 | 47.8 | met |
+| Worst loop phase margin (deg) | at least 60 | 72.8 | 81.7 | 61.3 | 78.7 | 64.9 | met |
+| Bias start-up to 95% (ns) | at most 250 | 22.1 | 33.3 | 16.3 | 29.9 | 16.3 | met |
 
-The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
-Rows that are not met, and parts that are not built yet (the Python model, the sequencer's own
-bench and flow, the drawn core), are listed with their figures and reasons in `signoff/pending`,
-which CI prints.
+The drawn core passes DRC and LVS in its own configuration, `signoff/mudif_intcore.toml`, whose
+hold row reads 0.10 mV at tt on the extracted core; it measures 208 x 154 um (0.032 mm2). The
+noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. The
+untrimmed spread and the drift of a fixed code are in `doc/trim_table.rst`, and the crossings
+outside the locked corners in `doc/crossings.rst`, both made by `make` targets from the same
+benches. Rows that are not met, the reset budgets of the plan that are missed, and the parts that
+are not built yet (the Python model, the sequencer's own bench and flow, the datasheet) are listed
+with their figures and reasons in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -63,6 +69,13 @@ To draw the integrator core into `build/layout/mudif_intcore.gds`:
 
 ```
 make layout
+```
+
+To record the trim table and the crossings (about 10 minutes each on 8 cores):
+
+```
+make trim-table
+make crossings
 ```
 
 To pass the tests (the measurement tests, then the whole sign-off at every corner, of the channel
@@ -87,7 +100,7 @@ stands in `signoff/pending`.
 | clk | in | 50 MHz sequencer clock |
 | rst_n | in | asynchronous reset of the sequencer, active low |
 | enable | in | wakes the channel; synchronised in the sequencer |
-| trim[2:0] | in | bias code, about 7.9% of g_me a step; code 4 is typical |
+| trim[2:0] | in | bias code; each code moves the cutoff by about 7.9%, and code 4 is typical |
 | ready | out | rises when the clamps open, and falls only with the synchronised enable |
 
 The sequencer takes a new trim code only while the channel is asleep, because the floating gates
@@ -102,7 +115,8 @@ takes effect at the next wake.
 | `rtl/` | the sequencer, `mudif_seq.sv` |
 | `benches/` | ngspice decks and command benches, one a row, and the measurement code |
 | `tools/gmid/` | gm/ID sweeps and their tables (`make gmid`), from which the devices are sized |
+| `tools/trim/`, `tools/crossings/` | the trim table and crossing runners, and `tools/corners.toml`, the corners outside the locked set |
 | `layout/` | the script that draws `mudif_intcore` (`make layout`), and the one that redraws `doc/mudif_intcore.png` (`make layout_png`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs, and the planted faults |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the design notes, the trim table, the crossings and a picture of the core's layout |
