@@ -6,7 +6,7 @@ Trim table
 
 Each row is one cutoff bench run (signoff sim tools/corners.toml cutoff) at 27 C and 1.5 V and
 at the temperatures and supplies of its columns, dark, on the netlists that signoff/mudif.toml
-lists. The untrimmed cutoff is code 4 at 10 uA. The code is the one that the bench's trim search
+lists (the extracted core, the other blocks as schematics). The untrimmed cutoff is code 4 at 10 uA. The code is the one that the bench's trim search
 chooses at 27 C and 1.5 V, and each drift column is the cutoff at that same code against its value
 at 27 C and 1.5 V. The trim error is the trimmed cutoff's distance from 5.0 MHz.
 

@@ -67,7 +67,7 @@ def main():
         "",
         "Each block's shortest bench was run once at each crossing below with",
         f"``signoff sim tools/corners.toml {' '.join(BENCHES)} --corner NAME``, on the netlists that",
-        "signoff/mudif.toml lists. The verdicts are signoff's own lines against the specification's",
+        "signoff/mudif.toml lists (the extracted core, the other blocks as schematics). The verdicts are signoff's own lines against the specification's",
         "limits, misses included. A row that the locked corners hold at tt alone reports a miss at a",
         "crossing that is not a failure of the design (supply_current, function_typical). The supply",
         "bench runs at code 4 whatever the corner, and at the forced codes the cutoff row is not",
