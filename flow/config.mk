@@ -13,13 +13,12 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/mudif_seq.sdc
 
 # Timing corners
-# The cold ss library is the slower one at 1.40 V (temperature inversion), and
-# ff at 1.65 V is the nearest library above the 1.575 V supply ceiling. Note that
-# ff_100C_1v65 has faster gates than the cold one and left about 20 ps less hold
-# slack on this layout, and the flow does not repair against it.
+# At 1.40 V the cold ss library is the slower one (temperature inversion). No ff
+# library lies between 1.575 and 1.65 V, and at 1.65 V the hot one has the faster
+# gates, so it bounds hold (about 20 ps tighter than ff_n40C_1v65 on this layout).
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v40.lib
-export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v65.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v65.lib
 
 # Floorplan
 export DIE_AREA = 0 0 50 50
