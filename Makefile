@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mudif.toml
 JOBS ?= 8
 
-.PHONY: all rtl gmid layout layout_png pytest signoff test typical trim-table crossings clean
+.PHONY: all rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records plots clean
 
 all: rtl layout
 
@@ -52,6 +52,14 @@ trim-table: rtl layout
 # Run each block's shortest bench at the crossings (doc/crossings.rst)
 crossings: rtl layout
 	$(PYTHON) tools/crossings/run.py
+
+# Record the model's cutoff over every code, its distortion sweep and noise spectrum (doc/model_records.rst)
+model-records: rtl layout
+	$(PYTHON) model/records.py
+
+# Draw the datasheet's plots from the last sign-off run
+plots:
+	$(PYTHON) tools/plots/datasheet.py
 
 clean:
 	rm -rf build

@@ -50,10 +50,10 @@ def circuit(code):
     ])
 
 
-def gates(cells, top):
-    """Find every element on each floating gate of the held core."""
-    core = cells[CORE_PATH[-1][1]]
-    prefix = ".".join(instance for instance, _ in CORE_PATH)
+def gates(cells, top, path=CORE_PATH):
+    """Find every element on each floating gate of the core at the instance path."""
+    core = cells[path[-1][1]]
+    prefix = ".".join(instance for instance, _ in path)
     found = []
     for name in smallsignal.GATES:
         gate = Gate(name, f"{prefix}.{name}")
@@ -72,10 +72,10 @@ def gates(cells, top):
                     raise smallsignal.RunError(f"{where}: a switch must have the gate on its drain or its source alone")
                 # An extracted switch may have the gate on its source
                 if on[0]:
-                    level = netlist.resolve(cells, top, CORE_PATH, element.nodes[2])
+                    level = netlist.resolve(cells, top, path, element.nodes[2])
                     gate.switches.append((device, kind, level, "drain"))
                 if on[2]:
-                    level = netlist.resolve(cells, top, CORE_PATH, element.nodes[0])
+                    level = netlist.resolve(cells, top, path, element.nodes[0])
                     gate.switches.append((device, kind, level, "source"))
             elif element.name.startswith("x") and element.model.startswith("sky130_fd_pr__cap_mim"):
                 if not all(on):

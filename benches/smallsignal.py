@@ -254,7 +254,12 @@ def channel(photo_ua, code, awake, ac=""):
 def held_channel(name, photo_ua, code, conditions=CORNER, ac=""):
     """Settle the channel through its reset sequence, then return the awake circuit with holders."""
     values = settle_gates(f"{name}_settle", channel(photo_ua, code, awake=False), channel_gates(), conditions)
-    return "\n".join([channel(photo_ua, code, awake=True, ac=ac), holders(values), nodesets(f"{name}_settle")])
+    return settled_channel(f"{name}_settle", values, photo_ua, code, ac)
+
+
+def settled_channel(settle_name, values, photo_ua, code, ac=""):
+    """The awake channel held at the gate values of a settle_gates run."""
+    return "\n".join([channel(photo_ua, code, awake=True, ac=ac), holders(values), nodesets(settle_name)])
 
 
 def held_run(name, photo_ua, code, analysis, conditions=CORNER, ac="ac 1", extra=""):

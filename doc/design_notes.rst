@@ -294,3 +294,58 @@ an array row shorted ``fgin`` to ``fgip`` and ``fgop`` where it passed a riser a
 stub from the other side (LVS, first run of this floorplan). The risers of the northern arrays'
 gates now lie furthest east, every stub marks the risers that it reaches, and an array row moves
 south until its stub keeps 0.9 um from every other stub on those risers.
+
+Model
+-----
+
+The model bench holds each integrator and the load at the channel's operating point and fits
+each port's admittance between 100 kHz and 20 MHz, where the measured conductances, g_me and
+capacitances vary by less than 0.5% (model bench at tt, extracted core). Three faults were found
+while it was first built, each in a ``signoff sim ... model --corner tt`` run.
+
+Static shapes from the turns of the sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first quasi-static sweep took every sample of each pass, and the rising pass began exactly
+at the turn where the capacitive current of the node had not yet built up. The mean of the two
+passes then held a spike of about 0.9 uA at 0 V, the fitted even terms scaled with each node's
+capacitance, and the model's THD read -34 dB. The samples within 50 ns after each turn are now
+left out, the fitted node current is the straight line of its -1.1 uS conductance, and the THD
+reads -52.5 dB at tt.
+
+Drains excited together
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model took each drain's admittance from one AC run that moved every drain of every
+integrator at once, and kept only the diagonal. A drain couples back through its C_gd onto the
+output gate that all pairs of its integrator share, so the pairs' drains loaded one another,
+and the model's DC transimpedance came out 1.3% low, with every node's current balance off by
+0.2 to 0.4% when the channel's own node voltages were put in. Each pair name is now excited in a
+run of its own, every integrator is a full port admittance, and the DC transimpedance agrees
+within 0.5% at every corner, with the cutoff within 0.9 to 2.8%.
+
+Operating point of the blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The blocks were first held at the node voltages where the settle transient ended, which lie up to
+4 mV from the held channel's own operating point. They are now held at the voltages that the
+channel's AC deck writes after its operating point. This moved the model's cutoff by less than
+0.1%, so it did not cause the errors above.
+
+Distortion against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model gives -52.5 dB of THD at tt for 10 uA peak of differential input at 1 MHz about
+10 uA. A scratch transient of the whole channel at tt and code 4, run by hand and not kept, gave
+-48.4 dB for the same input (second harmonic -48.7 dBc, third -59.8 dBc) and -43.7 dB for the
+photocurrent applied single-ended. The model takes each port's bend against its own node's
+differential voltage only, so it leaves out the common mode and the drains' own swing, and it
+understates the distortion by about 4 dB. The stretch row is met by both.
+
+Planted circuit fault
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/int3_capacitor_decimal.patch`` draws int3's integrating capacitors 316 um wide in
+place of 31.6 um. In a ``signoff sim ... model --corner tt`` run on a patched copy the model's
+cutoff fell from 5.07 to 1.09 MHz with the channel's at 1.09 MHz and code 7, and the sign-off
+run catches it by the cutoff row.

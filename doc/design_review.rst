@@ -66,7 +66,8 @@ marked *open* has no covering run yet, and stands in ``signoff/pending``.
        whole burst.
      - medium
      - ``ready`` is cleared by the synchronised enable only.
-     - open: the sequencer's own testbench with a glitch case is not built yet.
+     - ``logic_bench`` row: the cases ``short_glitch`` and ``clock_glitch`` of ``tb/mudif_seq_tb.sv``,
+       and the planted fault ``seq_ready_raw_enable``, which that bench catches.
    * - R9
      - A 1 GH holder on a 0.5 pF gate resonates at 7 Hz, so a loop-gain sweep from 1 Hz finds a
        false crossing.
@@ -103,7 +104,7 @@ marked *open* has no covering run yet, and stands in ``signoff/pending``.
      - medium
      - The sequencer latches ``trim[2:0]`` only while ``bias_en`` is low; a new code takes effect
        at the next wake.
-     - open: the sequencer's own testbench is not built yet.
+     - ``logic_bench`` row: the case ``trim_awake`` of ``tb/mudif_seq_tb.sv``.
    * - R15
      - A leaking gate pulls its node along through the input pair's feedback, so probing gate
        voltages reads almost no droop while charge is lost.
@@ -195,14 +196,14 @@ schematics, from the last whole ``signoff run signoff/mudif.toml`` unless the ro
      - The DC transimpedance moved from 168 to 240 mV for 20 uA over the healthy crossings.
      - low
      - Given per corner and code in the datasheet, and covered by the model.
-     - open: the datasheet and the model come later; the ``wake`` bench prints ``output_mv``, 163
-       to 212 mV over the locked corners.
+     - ``model`` bench, ``channel_dc_kohm`` and the model's ``dc_kohm`` at every corner (8.2 to
+       10.7 kOhm), tabled in ``doc/datasheet.rst``.
    * - 22
      - ready rises with the clamp release, 0.43 to 0.61 us before the output is within 1%.
      - low
      - The datasheet defines ready as the clamp release and gives the settling after it.
-     - open: the datasheet comes later; the ``wake`` bench prints ``ready_us`` (0.41 us) and
-       ``settle_us`` (0.83 to 0.86 us).
+     - ``doc/datasheet.rst``, from the ``wake`` bench's ``ready_us`` (0.41 us) and ``settle_us``
+       (0.83 to 0.86 us).
    * - 23
      - Terminating int1 by its input pair's imbalance raises its gm by a third at 20 uA, turns common
        mode into loss, and worsens ripple and noise.

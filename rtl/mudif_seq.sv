@@ -84,8 +84,10 @@ module mudif_seq (
     end
 
     // Follow the trim pins while asleep
-    // The code freezes on the edge that raises bias_en, because the floating
-    // gates keep the charge of the code they were reset at.
+    // The last code is taken on the edge before the one that raises bias_en,
+    // and then held, because the floating gates keep the charge of the code
+    // they were reset at. The pins are not synchronised, so they must be
+    // static for a clock period around a wake.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             trim <= TRIM_DEFAULT;

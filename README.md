@@ -42,22 +42,33 @@ ff_cold (ff, 1.575 V, -20 C, low). Each bench that runs trimmed chooses its own 
 | 1 MHz over 20 MHz gain (dB) | at least 30 | 46.3 | 47.8 | 47.6 | 48.5 | 47.8 | met |
 | Worst loop phase margin (deg) | at least 60 | 72.8 | 81.7 | 61.3 | 78.7 | 64.9 | met |
 | Bias start-up to 95% (ns) | at most 250 | 22.1 | 33.3 | 16.3 | 29.9 | 16.3 | met |
+| Model cutoff against the transistors (%) | at most 5 | 1.58 | 1.85 | 1.74 | 0.93 | 2.84 | met |
+| Model THD, 10 uA peak differential at 1 MHz (dB) | stretch, at most -40 | -52.5 | -53.6 | -48.2 | -53.5 | -51.0 | met (stretch) |
 
-The drawn core passes DRC and LVS in its own configuration, `signoff/mudif_intcore.toml`, whose
-hold row reads 0.10 mV at tt on the extracted core; it measures 208 x 154 um (0.032 mm2). The
-noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. The
-untrimmed spread and the drift of a fixed code are in `doc/trim_table.rst`, and the crossings
-outside the locked corners in `doc/crossings.rst`, both made by `make` targets from the same
-benches. Rows that are not met, the reset budgets of the plan that are missed, and the parts that
-are not built yet (the Python model, the sequencer's own bench and flow, the datasheet) are listed
-with their figures and reasons in `signoff/pending`, which CI prints.
+The sequencer's rows are judged once: its self-checking testbench (`tb/`) reports 0 failures
+with the reset test included, and the stock OpenROAD flow for sky130hd (`flow/`) routes it with
+0 violations and 0.148 ns of least setup or hold slack at the slow and fast libraries with a 5%
+derate. The drawn core passes DRC and LVS in its own configuration, `signoff/mudif_intcore.toml`,
+whose hold row reads 0.10 mV at tt on the extracted core; it measures 208 x 154 um (0.032 mm2).
+The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+The model rows come from the Python model in `model/`, whose parameters the model bench takes
+from block simulations of the three integrators and the load at the same corner and code.
+
+`doc/datasheet.rst` is the user guide, with the transimpedance, wake, trim and area figures and
+the plots. The untrimmed spread and the drift of a fixed code are in `doc/trim_table.rst`, the
+crossings outside the locked corners in `doc/crossings.rst`, and the model's longer records in
+`doc/model_records.rst`, each made by a `make` target. Rows that are not met and the reset
+budgets of the plan that are missed are listed with their figures and reasons in
+`signoff/pending`, which CI prints.
 
 ## Running it
 
 You need `signoff`, the project's sign-off command, which judges every row against the locked
 limits. It is a tool that this project needs and does not contain. You also need ngspice 45,
-Icarus Verilog 13, Python 3.11 with numpy, pytest and gdstk, Magic, netgen and KLayout (for the
-drawn core's DRC and LVS), and the sky130A kit under `$PDK_ROOT`.
+Icarus Verilog 13, Python 3.11 with numpy, scipy, pytest and gdstk (and matplotlib for the
+plots), Magic, netgen and KLayout (for the drawn core's DRC and LVS), OpenROAD-flow-scripts with
+Yosys and OpenROAD in `$FLOW_HOME` (for the sequencer's flow), and the sky130A kit under
+`$PDK_ROOT`.
 
 To run the channel at the typical corner and print its main figures:
 
@@ -71,11 +82,19 @@ To draw the integrator core into `build/layout/mudif_intcore.gds`:
 make layout
 ```
 
-To record the trim table and the crossings (about 10 minutes each on 8 cores):
+To record the trim table and the crossings (about 10 minutes each on 8 cores), and the model's
+records over every trim code (a few minutes):
 
 ```
 make trim-table
 make crossings
+make model-records
+```
+
+To redraw the datasheet's plots from the last sign-off run:
+
+```
+make plots
 ```
 
 To pass the tests (the measurement tests, then the whole sign-off at every corner, of the channel
@@ -105,7 +124,8 @@ stands in `signoff/pending`.
 
 The sequencer takes a new trim code only while the channel is asleep, because the floating gates
 keep the charge of the code that they were reset at. A code set while the channel is awake
-takes effect at the next wake.
+takes effect at the next wake. The trim pins are not synchronised, so keep them still for a
+clock period around each rise of `enable`.
 
 ## Layout of the project
 
@@ -113,10 +133,14 @@ takes effect at the next wake.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: `mudif_intcore`, `mudif_bias`, `mudif_drv`, `mudif_load`, and the parents `mudif_int1` to `mudif_int3`, `mudif_filter`, `mudif_top` |
 | `rtl/` | the sequencer, `mudif_seq.sv` |
+| `tb/` | the sequencer's self-checking testbench and its reference model |
+| `flow/` | the stock OpenROAD flow script and constraints for the sequencer |
+| `model/` | the Python model of the channel and its records |
 | `benches/` | ngspice decks and command benches, one a row, and the measurement code |
 | `tools/gmid/` | gm/ID sweeps and their tables (`make gmid`), from which the devices are sized |
+| `tools/plots/` | the datasheet's plots (`make plots`) |
 | `tools/trim/`, `tools/crossings/` | the trim table and crossing runners, and `tools/corners.toml`, the corners outside the locked set |
 | `layout/` | the script that draws `mudif_intcore` (`make layout`), and the one that redraws `doc/mudif_intcore.png` (`make layout_png`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs, and the planted faults |
-| `doc/` | the design review, the design notes, the trim table, the crossings and a picture of the core's layout |
+| `doc/` | the datasheet and its plots, the design review, the design notes, the trim table, the crossings and the model records |
