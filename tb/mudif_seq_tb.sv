@@ -286,6 +286,16 @@ module mudif_seq_tb;
         expect_that(bias_en === 1'b0 && ready === 1'b0, "the channel asleep");
     endtask
 
+    // Release rst_n and check the synchronous release and the first trim sample
+    task automatic release_reset(logic [2:0] code, output int release_edge);
+        rst_n = 1'b1;
+        release_edge = cycle;
+        wait_until_edge(release_edge + RELEASE_EDGES);
+        expect_that(at_reset_values(), "reset values through the synchronous release");
+        wait_until_edge(release_edge + RELEASE_EDGES + 1);
+        expect_that(trim === code, "the trim pins taken on the first edge out of reset");
+    endtask
+
     task automatic start_case(case_t index);
         current = index;
         $display("running %s", case_name(index));
@@ -378,12 +388,7 @@ module mudif_seq_tb;
         wait_edges(5);
         expect_that(at_reset_values(), "reset values while rst_n is low");
         after_edge(5.125);
-        rst_n = 1'b1;
-        release_edge = cycle;
-        wait_until_edge(release_edge + RELEASE_EDGES);
-        expect_that(at_reset_values(), "reset values through the synchronous release");
-        wait_until_edge(release_edge + RELEASE_EDGES + 1);
-        expect_that(trim === 3'd7, "the trim pins taken on the first edge out of reset");
+        release_reset(3'd7, release_edge);
         wait_until_edge(release_edge + RELEASE_EDGES + 1 + PIN_TO_BIAS + RESET_CYCLES + 2);
         expect_that(bias_rise_edge == release_edge + RELEASE_EDGES + 1 + PIN_TO_BIAS,
                     "a wake three edges after the first edge out of reset");
@@ -536,12 +541,7 @@ module mudif_seq_tb;
         wait_edges(3);
         expect_that(at_reset_values(), "reset values while rst_n is low");
         after_edge(4.125);
-        rst_n = 1'b1;
-        release_edge = cycle;
-        wait_until_edge(release_edge + RELEASE_EDGES);
-        expect_that(at_reset_values(), "reset values through the synchronous release");
-        wait_until_edge(release_edge + RELEASE_EDGES + 1);
-        expect_that(trim === 3'd1, "the trim pins taken on the first edge out of reset");
+        release_reset(3'd1, release_edge);
         wait_until_edge(release_edge + RELEASE_EDGES + 1 + PIN_TO_BIAS);
         expect_that(bias_rise_edge == release_edge + RELEASE_EDGES + 1 + PIN_TO_BIAS,
                     "a wake with enable held through reset");
