@@ -5,9 +5,8 @@ import netlist
 CORE = "mudif_intcore"
 
 ROLES = ["input_pair", "input_sources", "output_devices", "cmff_copies", "cmff_diodes_sense",
-         "drain_sources", "switches", "dummies"]
+         "switches", "dummies"]
 SWITCH_GATES = {"fgrst", "fgrstb", "clamp", "clampb"}
-SOURCE_GATES = {"vbp", "vbpc"}
 NODES = {"inp", "inn"}
 
 # The roles follow from each device's wiring, not its name, because an extracted layout
@@ -30,11 +29,11 @@ def role(element):
         return "switches"
     if not pfet and gate in ("fgip", "fgin") and "vss" in channel:
         return "input_pair"
-    if pfet and gate in SOURCE_GATES and "vdd" in channel:
-        return "input_sources" if channel & NODES else "drain_sources"
+    if pfet and gate == "vbpi" and "vdd" in channel and channel & NODES:
+        return "input_sources"
     if not pfet and gate in ("fgop", "fgon") and "vss" in channel:
         return "cmff_diodes_sense" if "vs" in channel else "output_devices"
-    if not pfet and gate == "fgm" and "vss" in channel:
+    if pfet and gate == "fgm" and channel & {"vdd", "vddc"}:
         return "cmff_diodes_sense" if "vs" in channel else "cmff_copies"
     raise netlist.NetlistError(f"core device {element.name} ({' '.join(element.nodes[:4])}) fits no role")
 
@@ -77,8 +76,8 @@ def biased(cells, top, integrator):
     """The core devices of one integrator that carry a current by design.
 
     A device whose channel ends on one net, or whose gate sits on one end of its channel, is
-    parked (int1 and int2 do so with pair C), and the reset switches and clamps are off when
-    awake.
+    parked (int1 and int2 do so with pair C, whose copies' rail they ground), and the reset
+    switches and clamps are off when awake.
     """
     path = core_path(integrator)
     roles = core_roles(cells)

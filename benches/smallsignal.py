@@ -14,8 +14,11 @@ import netlist
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["ip/mudif_int1.spice", "ip/mudif_int2.spice", "ip/mudif_int3.spice",
            "ip/mudif_filter.spice", "ip/mudif_top.spice"]
-CHANNEL_CELLS = ["mudif_bias", "mudif_drv", "mudif_intcore", "mudif_load"]
+CHANNEL_CELLS = ["mudif_bias", "mudif_cmloop", "mudif_drv", "mudif_intcore", "mudif_load"]
 GATES = ["fgip", "fgin", "fgop", "fgon", "fgm"]
+# the sense and reference gates of int1's common-mode loop, and the output of its first
+# stage: with both gates held, nothing else sets that node at DC, so it is held as well
+LOOP_GATES = ["fgc", "fgr", "o1"]
 INTEGRATORS = ["xint1", "xint2", "xint3"]
 HOLDER_HENRY = "1e12"
 
@@ -69,7 +72,8 @@ def use_plain_cells(cells):
 
 def channel_gates(top="xdut"):
     """The hierarchical names of every floating gate in the channel."""
-    return [f"{top}.xfilter.{integrator}.xcore.{gate}" for integrator in INTEGRATORS for gate in GATES]
+    cores = [f"{top}.xfilter.{integrator}.xcore.{gate}" for integrator in INTEGRATORS for gate in GATES]
+    return cores + [f"{top}.xcm.{gate}" for gate in LOOP_GATES]
 
 
 def environment():
@@ -181,7 +185,7 @@ def nodesets(name):
     for line in text.splitlines():
         match = re.match(r"^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", line)
         # the holders alone set the floating gates
-        if match and match[1].rsplit(".", 1)[-1] not in GATES:
+        if match and match[1].rsplit(".", 1)[-1] not in GATES + LOOP_GATES:
             lines.append(f".nodeset v({match[1]})={match[2]}")
     if not lines:
         raise RunError(f"{path.name} holds no node voltage")

@@ -1,5 +1,5 @@
 * MUDIF bias, trim and levels
-.subckt mudif_bias vdd vss en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcmsense
+.subckt mudif_bias vdd vss en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vnd vbpi2 vfgi1 vfgi2 vfgo vfgmp vcm vcmsense
 
 * constant-gm core
 * xnb is the output device at its current (8 uA at gm/ID 8.1), so their gm follows 1/R.
@@ -151,37 +151,55 @@ xgrn gbr clamp vbr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 xgrp gbr clampb vbr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet half
 xgro gbr clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost sources off
 
-* vfgi replica, half an input device at half its current, eight boosts for 4 pF of gates
-xsi vfgi vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
-xri vfgi vfgi if0 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half an input device
-xfi0 if0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
-xsib1 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
-xrib1 vfgi vfgi if1 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
-xfi1 if1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib2 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
-xrib2 vfgi vfgi if2 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
-xfi2 if2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib3 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
-xrib3 vfgi vfgi if3 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
-xfi3 if3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib4 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
-xrib4 vfgi vfgi if4 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
-xfi4 if4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib5 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
-xrib5 vfgi vfgi if5 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
-xfi5 if5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib6 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
-xrib6 vfgi vfgi if6 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
-xfi6 if6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib7 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
-xrib7 vfgi vfgi if7 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
-xfi7 if7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsib8 vfgi gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
-xrib8 vfgi vfgi if8 vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boost replica
-xfi8 if8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xli vfgi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
+* vfgi1 replica, half an int1 input device at half its current, four boosts for 2 pF of gates
+xsi1 vfgi1 vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 9 uA
+xri1 vfgi1 vfgi1 i1f0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ half an input device
+xfi10 i1f0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
+xsi1b1 vfgi1 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost source
+xri1b1 vfgi1 vfgi1 i1f1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi11 i1f1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi1b2 vfgi1 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost source
+xri1b2 vfgi1 vfgi1 i1f2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi12 i1f2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi1b3 vfgi1 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost source
+xri1b3 vfgi1 vfgi1 i1f3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi13 i1f3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi1b4 vfgi1 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost source
+xri1b4 vfgi1 vfgi1 i1f4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi14 i1f4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xli1 vfgi1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
-* vfgo replica, an output device at its current, twelve boosts for 11 pF of gates
+* vfgi2 replica for int2 and int3, half an input device at 4 uA, eight boosts for 3.5 pF of gates
+xsi2 vfgi2 vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
+xri2 vfgi2 vfgi2 i2f0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ half an input device
+xfi20 i2f0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
+xsi2b1 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xri2b1 vfgi2 vfgi2 i2f1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi21 i2f1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi2b2 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xri2b2 vfgi2 vfgi2 i2f2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi22 i2f2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi2b3 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xri2b3 vfgi2 vfgi2 i2f3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi23 i2f3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi2b4 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xri2b4 vfgi2 vfgi2 i2f4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi24 i2f4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi2b5 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xri2b5 vfgi2 vfgi2 i2f5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi25 i2f5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi2b6 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xri2b6 vfgi2 vfgi2 i2f6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi26 i2f6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi2b7 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xri2b7 vfgi2 vfgi2 i2f7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi27 i2f7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsi2b8 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xri2b8 vfgi2 vfgi2 i2f8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
+xfi28 i2f8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xli2 vfgi2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
+
+* vfgo replica, an output device at its current, twelve boosts for 10 pF of gates
 xso vfgo vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
 xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ an output device
 xfo0 of0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
@@ -223,101 +241,101 @@ xrob12 vfgo vfgo of12 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6
 xfo12 of12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlo vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
-* vfgm replica, a CMFF device at its current, thirty boosts for 14 pF of gates
-xsm vfgm vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
-xrm vfgm vfgm mf0 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ a CMFF device
+* vfgmp replica, a CMFF copy at its current, sixteen boosts for 8 pF of gates
+* The level comes down from vdd at wake, so each branch is a pfet diode with an nfet sink
+* copied from vnd, and each boost repeats the static branch with feet on clamp and clampb.
+xpm0 mp0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ foot, the twin of each boost foot
+xrm vfgmp vfgmp mp0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a CMFF copy
+xsm vfgmp vnd mf0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA
 xfm0 mf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
-xsmb1 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb1 vfgm vfgm mf1 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm1 mp1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb1 vfgmp vfgmp mp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb1 vfgmp vnd mf1 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm1 mf1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb2 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb2 vfgm vfgm mf2 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm2 mp2 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb2 vfgmp vfgmp mp2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb2 vfgmp vnd mf2 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm2 mf2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb3 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb3 vfgm vfgm mf3 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm3 mp3 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb3 vfgmp vfgmp mp3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb3 vfgmp vnd mf3 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm3 mf3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb4 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb4 vfgm vfgm mf4 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm4 mp4 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb4 vfgmp vfgmp mp4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb4 vfgmp vnd mf4 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm4 mf4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb5 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb5 vfgm vfgm mf5 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm5 mp5 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb5 vfgmp vfgmp mp5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb5 vfgmp vnd mf5 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm5 mf5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb6 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb6 vfgm vfgm mf6 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm6 mp6 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb6 vfgmp vfgmp mp6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb6 vfgmp vnd mf6 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm6 mf6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb7 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb7 vfgm vfgm mf7 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm7 mp7 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb7 vfgmp vfgmp mp7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb7 vfgmp vnd mf7 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm7 mf7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb8 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb8 vfgm vfgm mf8 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm8 mp8 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb8 vfgmp vfgmp mp8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb8 vfgmp vnd mf8 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm8 mf8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb9 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb9 vfgm vfgm mf9 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm9 mp9 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb9 vfgmp vfgmp mp9 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb9 vfgmp vnd mf9 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm9 mf9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb10 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb10 vfgm vfgm mf10 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm10 mp10 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb10 vfgmp vfgmp mp10 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb10 vfgmp vnd mf10 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm10 mf10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb11 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb11 vfgm vfgm mf11 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm11 mp11 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb11 vfgmp vfgmp mp11 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb11 vfgmp vnd mf11 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm11 mf11 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb12 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb12 vfgm vfgm mf12 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm12 mp12 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb12 vfgmp vfgmp mp12 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb12 vfgmp vnd mf12 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm12 mf12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb13 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb13 vfgm vfgm mf13 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm13 mp13 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb13 vfgmp vfgmp mp13 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb13 vfgmp vnd mf13 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm13 mf13 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb14 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb14 vfgm vfgm mf14 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm14 mp14 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb14 vfgmp vfgmp mp14 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb14 vfgmp vnd mf14 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm14 mf14 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb15 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb15 vfgm vfgm mf15 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm15 mp15 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb15 vfgmp vfgmp mp15 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb15 vfgmp vnd mf15 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm15 mf15 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb16 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb16 vfgm vfgm mf16 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
+xpm16 mp16 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xrmb16 vfgmp vfgmp mp16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost replica
+xsmb16 vfgmp vnd mf16 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfm16 mf16 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb17 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb17 vfgm vfgm mf17 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm17 mf17 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb18 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb18 vfgm vfgm mf18 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm18 mf18 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb19 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb19 vfgm vfgm mf19 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm19 mf19 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb20 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb20 vfgm vfgm mf20 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm20 mf20 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb21 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb21 vfgm vfgm mf21 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm21 mf21 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb22 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb22 vfgm vfgm mf22 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm22 mf22 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb23 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb23 vfgm vfgm mf23 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm23 mf23 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb24 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb24 vfgm vfgm mf24 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm24 mf24 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb25 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb25 vfgm vfgm mf25 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm25 mf25 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb26 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb26 vfgm vfgm mf26 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm26 mf26 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb27 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb27 vfgm vfgm mf27 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm27 mf27 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb28 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb28 vfgm vfgm mf28 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm28 mf28 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb29 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb29 vfgm vfgm mf29 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm29 mf29 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsmb30 vfgm gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrmb30 vfgm vfgm mf30 vss sky130_fd_pr__nfet_01v8 w=3.3 l=6 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ boost replica
-xfm30 mf30 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xlm vfgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
+xlm vfgmp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the level at vdd asleep, so no copy conducts
+
+* vbpi2, the source line of int2 and int3, a source at its current, four boosts
+xpp20 pp0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ foot, the twin of each boost foot
+xdp2 vbpi2 vbpi2 pp0 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a source at 8 uA
+xsp2 vbpi2 vnd p2f0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA
+xfp20 p2f0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
+xpp21 pp1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xdp2b1 vbpi2 vbpi2 pp1 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost replica
+xsp2b1 vbpi2 vnd p2f1 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
+xfp21 p2f1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xpp22 pp2 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xdp2b2 vbpi2 vbpi2 pp2 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost replica
+xsp2b2 vbpi2 vnd p2f2 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
+xfp22 p2f2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xpp23 pp3 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xdp2b3 vbpi2 vbpi2 pp3 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost replica
+xsp2b3 vbpi2 vnd p2f3 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
+xfp23 p2f3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xpp24 pp4 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
+xdp2b4 vbpi2 vbpi2 pp4 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost replica
+xsp2b4 vbpi2 vnd p2f4 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
+xfp24 p2f4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xlp2 vbpi2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the line to vdd asleep
 
 * vcm reference, 0.4 vdd
 xvt vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ divider switch, about 1 kOhm, 0.2% of the divider

@@ -1,0 +1,82 @@
+* MUDIF input common-mode loop
+.subckt mudif_cmloop vdd vss en enb fgrst fgrstb clamp clampb vbp vbn inp inn vbpi
+
+* common-mode sense, a floating gate coupled alike to both nodes
+xcsp1 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsp2 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsp3 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsp4 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsp5 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsp6 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsp7 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsp8 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsn1 fgc inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsn2 fgc inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsn3 fgc inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsn4 fgc inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsn5 fgc inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsn6 fgc inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsn7 fgc inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+xcsn8 fgc inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
+* reference gate, coupled to ground alike
+xcr1 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr2 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr3 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr4 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr5 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr6 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr7 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr8 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr9 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr10 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr11 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr12 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr13 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr14 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr15 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+xcr16 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
+* Both gates are reset to vbp while fgrst is high, with the nodes clamped to vcm, so the
+* sense gate then carries k_s times the nodes' common-mode shift. vbp sits one source V_SG
+* below vdd, which keeps the pair and its tail in saturation at every corner.
+xrc fgc fgrst vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nfet half, 0.3 to 0.7 V
+xrr fgr fgrst vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the twin of xrc
+xrcp fgc fgrstb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pfet half, vdd asleep
+xrrp fgr fgrstb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the twin of xrcp
+
+* tail bias, a low-density pfet diode, so the tail needs little V_SD
+xtn ptl vbn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a quarter of xnb, 2 uA
+xtd ptl ptl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um
+xtoff ptl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the diode off asleep
+
+* first stage, pfet pair into an nfet mirror
+xt tail ptl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xtd, 4 uA
+xm1 o1 fgc tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA at gm/ID 9, 32 um2 for offset
+xm2 d2 fgr tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the twin of xm1
+xl1 o1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, weak inversion for headroom
+xl2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
+
+* hold at balance while clamp is high
+* With o1 on the diode, the second stage carries four times the half tail, the dark value.
+xh o1 clamp d2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 0.5 V, ample overdrive
+
+* second stage into the sources' replica
+xx1 vbpi o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
+xx2 vbpi o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
+xx3 vbpi o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
+xx4 vbpi o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
+xd vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA at 2 uA/um, the density of vbp and the sources
+
+* vbpi on vbp while clamp is high
+* vbp is a diode at the same density with boosts in reset, so vbpi comes down from vdd in time
+* and leaves the switch at the value that the held second stage also gives.
+xhv vbpi clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half, 0.3 to 0.7 V
+xhvp vbpi clampb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half, near vdd at wake
+
+* Miller compensation across the second stage
+xcc vbpi o1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, about 1.2 MHz crossing
+* MIM bottom plate on o1, 2% of the plate
+cbpcc o1 vss 14f
+
+* sleep
+xoff vbpi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbpi to vdd asleep
+.ends mudif_cmloop
