@@ -18,7 +18,7 @@ START = 1e3
 # ngspice stops a decade sweep short of its end, so run 5% past the band
 STOP = 1.05 * BAND[1]
 PHOTO_UA = (0, 20)
-ROLES = devices.ROLES + ["load", "bias", "drivers"]
+ROLES = devices.ROLES + ["load", "bias", "cmloop", "drivers"]
 KINDS = ("thermal", "flicker")
 
 # The bench's 1 kOhm control and trim lines stand for the sequencer's drive, so they count
@@ -48,7 +48,7 @@ def role_of(path):
         if core[1] not in CORE_ROLES:
             raise measure.MeasureError(f"noise source at {path} is no kit device of the core")
         return CORE_ROLES[core[1]]
-    for prefix, role in (("xdut.xload.", "load"), ("xdut.xbias.", "bias"), ("xdut.xdrv.", "drivers")):
+    for prefix, role in (("xdut.xload.", "load"), ("xdut.xbias.", "bias"), ("xdut.xcm.", "cmloop"), ("xdut.xdrv.", "drivers")):
         if path.startswith(prefix):
             return role
     if path in CONTROL_LINES:
