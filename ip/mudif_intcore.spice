@@ -188,18 +188,19 @@ xmsip inp vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18
 xmsin inn vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 uA in int1, 8 uA in int2 and int3
 
 * output floating gates, own node and control
-* I_B2 = 8 uA carries the +-5 uA that a device swings at 20 uA; gm/ID 8.1 puts g_me = k_o gm
-* near 55 uS at code 4.
-xmoap oap fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 8.1, 65 uS
-xmoan oan fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 8.1, 65 uS
-xmobp obp fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 8.1, 65 uS
-xmobn obn fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 8.1, 65 uS
-xmoc1p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 8.1, 65 uS
-xmoc1n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 8.1, 65 uS
-xmoc2p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 8.1, 65 uS
-xmoc2n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA at gm/ID 8.1, 65 uS
-xmosp vs fgop vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sense copy, the output device's twin
-xmosn vs fgon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sense copy, the output device's twin
+* I_B2 = 12 uA in strong inversion keeps the gm of a device swinging +-5 uA at 20 uA within
+* about 25% of its mean, which holds the common mode of a single-ended photocurrent at int1
+* out of the differential signal; L = 4 um gives 13 um2 against flicker.
+xmoap oap fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
+xmoan oan fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
+xmobp obp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
+xmobn obn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
+xmoc1p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
+xmoc1n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
+xmoc2p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
+xmoc2n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
+xmosp vs fgop vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.46 as=0.46 pd=4.18 ps=4.18 $ sense copy, half an output device
+xmosn vs fgon vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.46 as=0.46 pd=4.18 ps=4.18 $ sense copy, half an output device
 xcop1 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcop2 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcop3 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
@@ -218,6 +219,15 @@ xcop15 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 
 xcop16 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcop17 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcop18 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop19 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop20 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop21 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop22 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop23 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop24 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop25 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop26 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcop27 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon1 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon2 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon3 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
@@ -236,6 +246,15 @@ xcon15 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 
 xcon16 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon17 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon18 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon19 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon20 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon21 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon22 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon23 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon24 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon25 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon26 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
+xcon27 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xckop1 fgop vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckop2 fgop vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckon1 fgon vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
@@ -243,17 +262,18 @@ xckon2 fgon vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 
 * CMFF mirror, pfets on one floating gate coupled to the sense node
 * Each copy is its drain's only source: it gives I_B2 plus the sensed common mode, and the
-* output device takes I_B2 plus its own side's signal. 2 uA/um at L = 4 um is gm/ID 3.9.
-xmdp vs fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode by coupling, 8 uA
-xmdn vs fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode by coupling, 8 uA
-xmcap oap fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, the diode's twin
-xmcan oan fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, the diode's twin
-xmcbp obp fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, the diode's twin
-xmcbn obn fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, the diode's twin
-xmcc1p ocp fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, the diode's twin, on pair C's rail
-xmcc1n ocn fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, the diode's twin, on pair C's rail
-xmcc2p ocp fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, the diode's twin, on pair C's rail
-xmcc2n ocn fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, the diode's twin, on pair C's rail
+* output device takes I_B2 plus its own side's signal. 2 uA/um at L = 4 um is gm/ID 3.9. The
+* sense copies and diodes run at half the current, which keeps the mirror's gain at one.
+xmdp vs fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode by coupling, half a copy
+xmdn vs fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode by coupling, half a copy
+xmcap oap fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode
+xmcan oan fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode
+xmcbp obp fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode
+xmcbn obn fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode
+xmcc1p ocp fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode, on pair C's rail
+xmcc1n ocn fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode, on pair C's rail
+xmcc2p ocp fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode, on pair C's rail
+xmcc2n ocn fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode, on pair C's rail
 xcm1 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm2 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm3 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
@@ -274,6 +294,10 @@ xcm17 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm18 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm19 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm20 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
+xcm21 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
+xcm22 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
+xcm23 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
+xcm24 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xckm1 fgm vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckm2 fgm vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 
