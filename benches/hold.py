@@ -19,6 +19,8 @@ HOLD_START = 1.5e-6
 HOLD = 100e-6
 GMIN = 1e-12
 CORE_PATH = [("xint", "mudif_int1"), ("xcore", "mudif_intcore")]
+LOOP_PATH = [("xcm", "mudif_cmloop")]
+LOOP_GATES = ["fgc", "fgr"]
 # the kit's MIM subcircuit holds one capacitor element
 MIM_ELEMENT = "c1"
 
@@ -38,9 +40,11 @@ def circuit(code):
         "vdd vdd 0 {vdd}",
         "xdrv vdd 0 bias_en_in fg_rst_in clamp_in trim0_in trim1_in trim2_in en enb fgrst fgrstb clamp clampb "
         "trim0 trim1 trim2 mudif_drv",
-        "xbias vdd 0 en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vfgi vfgo vfgm vcm vcm mudif_bias",
+        "xbias vdd 0 en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vnd vbpi2 vfgi1 vfgi2 vfgo vfgmp vcm vcm "
+        "mudif_bias",
+        "xcm vdd 0 en enb fgrst fgrstb clamp clampb vfgmp vnd p n vbpi1 mudif_cmloop",
         "* pairs A and B both end on the own node, so the integrator is lossy and holds a DC point",
-        "xint vdd 0 p n p n p n vbp vfgi vfgo vfgm vcm fgrst fgrstb clamp clampb mudif_int1",
+        "xint vdd 0 p n p n p n vbpi1 vfgi1 vfgo vfgmp vcm fgrst fgrstb clamp clampb mudif_int1",
         f"ipd 0 p dc {PHOTO_UA}u",
         "cpd p 0 2p",
         "idarkn 0 n dc 1n",
@@ -50,12 +54,12 @@ def circuit(code):
     ])
 
 
-def gates(cells, top, path=CORE_PATH):
-    """Find every element on each floating gate of the core at the instance path."""
+def gates(cells, top, path=CORE_PATH, names=smallsignal.GATES):
+    """Find every element on each floating gate of the cell at the instance path."""
     core = cells[path[-1][1]]
     prefix = ".".join(instance for instance, _ in path)
     found = []
-    for name in smallsignal.GATES:
+    for name in names:
         gate = Gate(name, f"{prefix}.{name}")
         for element in core.elements:
             on = [netlist.pieces(node, name) for node in element.nodes]
@@ -102,7 +106,7 @@ def main():
     code = trimsearch.search("short")
     bench = circuit(code)
     cells = smallsignal.library()
-    held = gates(cells, netlist.top_level(bench))
+    held = gates(cells, netlist.top_level(bench)) + gates(cells, netlist.top_level(bench), LOOP_PATH, LOOP_GATES)
 
     # Record the gates, the levels and every switch current
     levels = sorted({level for gate in held for _, _, level, _ in gate.switches})

@@ -199,7 +199,7 @@ xri2b8 vfgi2 vfgi2 i2f8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 
 xfi28 i2f8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xli2 vfgi2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
-* vfgo replica, two thirds of an output device at 8 uA, twelve boosts for 14 pF of gates
+* vfgo replica, two thirds of an output device at 8 uA, eighteen boosts for 14 pF of gates
 xso vfgo vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
 xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ an output device's density
 xfo0 of0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
@@ -239,6 +239,24 @@ xfo11 of11 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xsob12 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
 xrob12 vfgo vfgo of12 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
 xfo12 of12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob13 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob13 vfgo vfgo of13 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xfo13 of13 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob14 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob14 vfgo vfgo of14 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xfo14 of14 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob15 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob15 vfgo vfgo of15 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xfo15 of15 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob16 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob16 vfgo vfgo of16 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xfo16 of16 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob17 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob17 vfgo vfgo of17 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xfo17 of17 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
+xsob18 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
+xrob18 vfgo vfgo of18 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xfo18 of18 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlo vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
 * vfgmp replica, two thirds of a CMFF copy at 8 uA, sixteen boosts for 9 pF of gates

@@ -1,5 +1,5 @@
 * MUDIF input common-mode loop
-.subckt mudif_cmloop vdd vss en enb fgrst fgrstb clamp clampb vbp vbn inp inn vbpi
+.subckt mudif_cmloop vdd vss en enb fgrst fgrstb clamp clampb vfgmp vbn inp inn vbpi
 
 * common-mode sense, a floating gate coupled alike to both nodes
 xcsp1 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
@@ -35,42 +35,53 @@ xcr13 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
 xcr14 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
 xcr15 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
 xcr16 fgr vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ reference unit
-* Both gates are reset to vbp while fgrst is high, with the nodes clamped to vcm, so the
-* sense gate then carries k_s times the nodes' common-mode shift. vbp sits one source V_SG
+* Both gates are reset to vfgmp while fgrst is high, with the nodes clamped to vcm, so the
+* sense gate then carries k_s times the nodes' common-mode shift. vfgmp sits one pfet V_SG
 * below vdd, which keeps the pair and its tail in saturation at every corner.
-xrc fgc fgrst vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nfet half, 0.3 to 0.7 V
-xrr fgr fgrst vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the twin of xrc
-xrcp fgc fgrstb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pfet half, vdd asleep
-xrrp fgr fgrstb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the twin of xrcp
+xrc fgc fgrst vfgmp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nfet half, 0.3 to 0.7 V
+xrr fgr fgrst vfgmp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the twin of xrc
+xrcp fgc fgrstb vfgmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pfet half, vdd asleep
+xrrp fgr fgrstb vfgmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the twin of xrcp
 
 * tail bias, a low-density pfet diode, so the tail needs little V_SD
-xtn ptl vbn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a quarter of xnb, 2 uA
-xtd ptl ptl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um
+* A quarter-width copy of xnb carried 18% less than a quarter of its current, which showed as
+* current through the vbpi hold into vfgmp, so the copy is whole and the mirror halves it.
+xtn ptl vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a copy of xnb, 8 uA
+xtd ptl ptl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 0.25 uA/um
 xtoff ptl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the diode off asleep
 
 * first stage, pfet pair into an nfet mirror
-xt tail ptl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xtd, 4 uA
+xt tail ptl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half xtd, 4 uA
 xm1 o1 fgc tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA at gm/ID 9, 32 um2 for offset
 xm2 d2 fgr tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the twin of xm1
-xl1 o1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, weak inversion for headroom
-xl2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
+xl1 o1 d2 lf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, weak inversion for headroom
+xl2 d2 d2 lf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
+xlf lf en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ foot of the mirror, 1 um for 4 uA like the second stage's
+
+* sleep levels of the first stage
+* Both outputs wait at vdd and come down at wake through the mirror, which at vdd sinks far
+* more than the tail; from ground the tail alone took about 400 ns to charge them and the
+* Miller capacitor.
+xpo1 o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds o1 at vdd asleep
+xpd2 d2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds d2 at vdd asleep
 
 * hold at balance while clamp is high
 * With o1 on the diode, the second stage carries four times the half tail, the dark value.
 xh o1 clamp d2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 0.5 V, ample overdrive
 
 * second stage into the sources' replica
-xx1 vbpi o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
-xx2 vbpi o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
-xx3 vbpi o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
-xx4 vbpi o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
-xd vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA at 2 uA/um, the density of vbp and the sources
+xx1 vbpi o1 xf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
+xx2 vbpi o1 xf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
+xx3 vbpi o1 xf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
+xx4 vbpi o1 xf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
+xxf xf en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ foot of the four units, off asleep while o1 sits at vdd
+xd vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA at 2 uA/um, the density of vfgmp and the sources
 
-* vbpi on vbp while clamp is high
-* vbp is a diode at the same density with boosts in reset, so vbpi comes down from vdd in time
-* and leaves the switch at the value that the held second stage also gives.
-xhv vbpi clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half, 0.3 to 0.7 V
-xhvp vbpi clampb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half, near vdd at wake
+* vbpi on vfgmp while clamp is high
+* vfgmp is a pfet diode at the sources' density with boosts in reset, so vbpi comes down from
+* vdd in time and leaves the switch at the value that the held second stage also gives.
+xhv vbpi clamp vfgmp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half, 0.3 to 0.7 V
+xhvp vbpi clampb vfgmp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half, near vdd at wake
 
 * Miller compensation across the second stage
 xcc vbpi o1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, about 1.2 MHz crossing

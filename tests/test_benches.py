@@ -72,7 +72,8 @@ def test_resolve_follows_ports_to_the_top():
     top = netlist.top_level("xdut vdd 0 inp inn outp outn a b c t0 t1 t2 mudif_top")
     path = devices.core_path("xint2")
     assert netlist.resolve(cells, top, path, "ocp") == "0"
-    assert netlist.resolve(cells, top, path, "vbpc") == "vdd"
+    assert netlist.resolve(cells, top, path, "vddc") == "0"
+    assert netlist.resolve(cells, top, devices.core_path("xint3"), "vddc") == "vdd"
     assert netlist.resolve(cells, top, path, "inp") == "xdut.xfilter.p2"
     assert netlist.resolve(cells, top, path, "fgip") == "xdut.xfilter.xint2.xcore.fgip"
 
@@ -101,10 +102,10 @@ def test_a_core_device_without_a_role_fails():
 @pytest.mark.parametrize("nodes, model, expected", [
     ("vss fgop ocp vss", "sky130_fd_pr__nfet_01v8", "output_devices"),
     ("vs fgop vss vss", "sky130_fd_pr__nfet_01v8", "cmff_diodes_sense"),
-    ("vss fgm vs vss", "sky130_fd_pr__nfet_01v8", "cmff_diodes_sense"),
-    ("obn fgm vss vss", "sky130_fd_pr__nfet_01v8", "cmff_copies"),
-    ("vdd vbp inn vdd", "sky130_fd_pr__pfet_01v8_lvt", "input_sources"),
-    ("vs vbp vdd vdd", "sky130_fd_pr__pfet_01v8_lvt", "drain_sources"),
+    ("vdd fgm vs vdd", "sky130_fd_pr__pfet_01v8_lvt", "cmff_diodes_sense"),
+    ("obn fgm vdd vdd", "sky130_fd_pr__pfet_01v8_lvt", "cmff_copies"),
+    ("vddc fgm ocp vddc", "sky130_fd_pr__pfet_01v8_lvt", "cmff_copies"),
+    ("vdd vbpi inn vdd", "sky130_fd_pr__pfet_01v8_lvt", "input_sources"),
     ("vfgo fgrstb fgop vfgo", "sky130_fd_pr__pfet_01v8_lvt", "switches"),
     ("vss vss vss vss", "sky130_fd_pr__nfet_01v8", "dummies"),
     ("vss fgin inn vss", "sky130_fd_pr__nfet_01v8", "input_pair"),
@@ -116,7 +117,8 @@ def test_roles_follow_the_wiring_of_an_extracted_core(nodes, model, expected):
 
 @pytest.mark.parametrize("nodes, model", [
     ("inp fgop vdd vdd", "sky130_fd_pr__pfet_01v8_lvt"),
-    ("vs vbp vss vss", "sky130_fd_pr__nfet_01v8"),
+    ("vs vbpi vdd vdd", "sky130_fd_pr__pfet_01v8_lvt"),
+    ("obn fgm vss vss", "sky130_fd_pr__nfet_01v8"),
     ("oap vcm vss vss", "sky130_fd_pr__nfet_01v8"),
 ])
 def test_a_device_wired_like_no_role_fails(nodes, model):
@@ -127,8 +129,7 @@ def test_a_device_wired_like_no_role_fails(nodes, model):
 def test_pair_c_is_parked_in_int1_and_int2_only():
     cells = channel_library()
     top = netlist.top_level("xdut vdd 0 inp inn outp outn a b c t0 t1 t2 mudif_top")
-    pair_c = {"xmoc1p", "xmoc1n", "xmoc2p", "xmoc2n", "xmcc1p", "xmcc1n", "xmcc2p", "xmcc2n",
-              "xmsc1p", "xmsc1n", "xmsc2p", "xmsc2n"}
+    pair_c = {"xmoc1p", "xmoc1n", "xmoc2p", "xmoc2n", "xmcc1p", "xmcc1n", "xmcc2p", "xmcc2n"}
     every = {name for name, role in devices.core_roles(cells).items() if role not in ("switches", "dummies")}
     for integrator in ("xint1", "xint2"):
         assert set(devices.biased(cells, top, integrator)) == every - pair_c
@@ -321,7 +322,7 @@ def test_a_cell_neither_listed_nor_plain_fails(fake_signoff, monkeypatch, tmp_pa
     monkeypatch.setenv("SIGNOFF_NETLIST", str(core_only))
     with pytest.raises(smallsignal.RunError, match="mudif_bias"):
         smallsignal.library()
-    smallsignal.use_plain_cells(["mudif_bias", "mudif_drv", "mudif_load"])
+    smallsignal.use_plain_cells(["mudif_bias", "mudif_cmloop", "mudif_drv", "mudif_load"])
     try:
         assert set(smallsignal.CHANNEL_CELLS) <= set(smallsignal.library())
     finally:
@@ -438,14 +439,22 @@ def test_node_capacitance_matches_the_ac_admittance(tmp_path):
 
 def test_hold_finds_every_element_on_each_gate():
     cells = channel_library()
-    found = {gate.name: gate for gate in hold.gates(cells, netlist.top_level(hold.circuit(4)))}
-    # 38 own, 38 cross, 2 Q and 2 control units; 20 and 2; 40 and 2
-    assert (len(found["fgip"].capacitors), len(found["fgip"].gated)) == (80, 1)
-    assert (len(found["fgop"].capacitors), len(found["fgop"].gated)) == (22, 5)
-    assert (len(found["fgm"].capacitors), len(found["fgm"].gated)) == (42, 10)
+    top = netlist.top_level(hold.circuit(4))
+    found = {gate.name: gate for gate in hold.gates(cells, top) + hold.gates(cells, top, hold.LOOP_PATH, hold.LOOP_GATES)}
+    core = cells["mudif_intcore"]
+    units = {gate: sum(1 for element in core.elements if element.model.startswith("sky130_fd_pr__cap_mim")
+                       and gate in element.nodes) for gate in ("fgip", "fgop", "fgm")}
+    # every unit on the gate, and the devices that it drives: an input device, five output-side
+    # devices, and two diodes and eight copies
+    assert (len(found["fgip"].capacitors), len(found["fgip"].gated)) == (units["fgip"], 1)
+    assert (len(found["fgop"].capacitors), len(found["fgop"].gated)) == (units["fgop"], 5)
+    assert (len(found["fgm"].capacitors), len(found["fgm"].gated)) == (units["fgm"], 10)
+    assert units["fgip"] > 80 and units["fgop"] > 20 and units["fgm"] > 20
     assert sorted((kind, level, terminal) for _, kind, level, terminal in found["fgip"].switches) == [
-        (-1, "vfgi", "drain"), (1, "vfgi", "drain")]
-    assert sorted(level for _, _, level, _ in found["fgm"].switches) == ["vfgm", "vfgm"]
+        (-1, "vfgi1", "drain"), (1, "vfgi1", "drain")]
+    assert sorted(level for _, _, level, _ in found["fgm"].switches) == ["vfgmp", "vfgmp"]
+    assert (len(found["fgc"].capacitors), len(found["fgc"].gated)) == (16, 1)
+    assert sorted(level for _, _, level, _ in found["fgr"].switches) == ["vfgmp", "vfgmp"]
 
 
 def test_hold_takes_a_switch_with_the_gate_on_its_source():
@@ -456,7 +465,7 @@ def test_hold_takes_a_switch_with_the_gate_on_its_source():
     core.elements.append(netlist.Element("x63", ["vfgi", "fgrst", "fgip", "vss"], "sky130_fd_pr__nfet_01v8_lvt"))
     found = {gate.name: gate for gate in hold.gates(cells, netlist.top_level(hold.circuit(4)))}
     assert sorted((kind, level, terminal) for _, kind, level, terminal in found["fgip"].switches) == [
-        (-1, "vfgi", "drain"), (1, "vfgi", "source")]
+        (-1, "vfgi1", "drain"), (1, "vfgi1", "source")]
     assert "c.xint.xcore.xcoip1.c1" in found["fgip"].capacitors
 
 
@@ -544,107 +553,141 @@ def test_hold_fails_without_a_capacitance():
 def wake_record(input_offsets=(1e-3, -3e-3, 2e-3)):
     time = np.linspace(0.0, 5e-6, 50001)
     fall = 0.9e-6
+    release = 0.92e-6
     after = time > fall + 20e-9
     enable = np.where(time < 0.5e-6, 0.0, 1.5)
-    # fgrst rises at 0.3 us, so a bench that took the rising edge would be caught
+    # fgrst and clamp rise at 0.3 us, so a bench that took a rising edge would be caught
     fgrst = np.where((time > 0.3e-6) & (time <= fall), 1.5, 0.0)
-    vfgi = 0.620 + 1e-3 * np.clip((time - 0.8e-6) / 0.1e-6, 0, 1) - 4e-3 * (time > 2e-6)
-    vfgo = 0.860 + 5e-3 * np.clip((time - 0.7e-6) / 0.1e-6, 0, 1)
-    vfgm = np.full(time.size, 1.01)
-    vcm = 0.57 + 12e-3 * ((time > 0.85e-6) & (time < 0.86e-6)) + 30e-3 * ((time > 0.65e-6) & (time < 0.75e-6))
+    clamp = np.where((time > 0.3e-6) & (time <= release), 1.5, 0.0)
+    vfgi1 = 0.880 + 1e-3 * np.clip((time - 0.8e-6) / 0.1e-6, 0, 1) - 4e-3 * (time > 2e-6)
+    vfgi2 = np.full(time.size, 0.770)
+    vfgo = 0.890 + 5e-3 * np.clip((time - 0.7e-6) / 0.1e-6, 0, 1)
+    vfgmp = np.full(time.size, 0.49)
+    vcm = 0.60 + 12e-3 * ((time > 0.85e-6) & (time < 0.86e-6)) + 30e-3 * ((time > 0.65e-6) & (time < 0.75e-6))
     output = np.where(time < 0.5e-6, 0.0, 0.2 * (1 - np.exp(-np.clip(time - 0.5e-6, 0, None) / 100e-9)))
-    columns = {"time": time, "v(enable)": enable, "output": output, "v(xdut.fgrst)": fgrst,
-               "v(ready)": np.where(time > 0.92e-6, 1.5, 0.0), "v(xdut.vcm)": vcm,
-               "v(xdut.vfgi)": vfgi, "v(xdut.vfgo)": vfgo, "v(xdut.vfgm)": vfgm}
+    # int1's common mode rises by 40 mV 100 ns after the release and settles 1.5 mV above its reset value
+    common = 0.6 + 40e-3 * np.exp(-((time - release - 100e-9) / 30e-9) ** 2) + 1.5e-3 * (time > release + 300e-9)
+    columns = {"time": time, "v(enable)": enable, "output": output, "cm1": common, "v(xdut.fgrst)": fgrst,
+               "v(xdut.clamp)": clamp, "v(ready)": np.where(time > 0.92e-6, 1.5, 0.0), "v(xdut.vcm)": vcm,
+               "v(xdut.vfgi1)": vfgi1, "v(xdut.vfgi2)": vfgi2, "v(xdut.vfgo)": vfgo, "v(xdut.vfgmp)": vfgmp}
     # the edge injects 2 mV into int2's fgip and 1.5 mV into its fgin
     edge = (time > fall + 5e-9) & ~after
     for integrator, offset in zip(smallsignal.INTEGRATORS, input_offsets):
         node = f"xdut.xfilter.{integrator}.xcore"
+        level = vfgi1 if integrator == "xint1" else vfgi2
         injected = (2e-3, 1.5e-3) if integrator == "xint2" else (0.0, 0.0)
         # every gate jumps by 10 mV just after the fall, so a late sample would be caught
-        columns[f"v({node}.fgip)"] = vfgi + offset + 10e-3 * after + injected[0] * edge
-        columns[f"v({node}.fgin)"] = vfgi + 10e-3 * after + injected[1] * edge
+        columns[f"v({node}.fgip)"] = level + offset + 10e-3 * after + injected[0] * edge
+        columns[f"v({node}.fgin)"] = level + 10e-3 * after + injected[1] * edge
         columns[f"v({node}.fgop)"] = vfgo + (5e-3 if integrator == "xint2" else 0.0) + 10e-3 * after
         columns[f"v({node}.fgon)"] = vfgo + 10e-3 * after
-        columns[f"v({node}.fgm)"] = vfgm + (-0.7e-3 if integrator == "xint3" else 0.0) + 10e-3 * after
-    finals = {}
-    for integrator in smallsignal.INTEGRATORS:
-        for copy in devices.members(channel_library(), "cmff_copies"):
-            finals[("copy", integrator, copy)] = 5e-6
-        for name, margin in (("xmip", 0.1), ("xmss", 0.2)):
-            finals[("vds", integrator, name)] = 0.5
-            finals[("vdsat", integrator, name)] = 0.5 - margin
-    finals[("copy", "xint3", "xmcan")] = 4e-6
-    finals[("vdsat", "xint2", "xmss")] = 0.47
-    # an extracted device with drain and source swapped reports a negative V_DS and current
-    finals[("copy", "xint1", "xmcbn")] = -6e-6
-    finals[("vds", "xint1", "xmip")] = -0.5
-    return columns, finals
+        columns[f"v({node}.fgm)"] = vfgmp + (-0.7e-3 if integrator == "xint3" else 0.0) + 10e-3 * after
+    # the loop's gates sit 0.4 mV apart on vfgmp, and the edge steps them by 1 and 1.25 mV
+    columns["v(xdut.xcm.fgc)"] = vfgmp + 0.4e-3 + 1e-3 * (time > fall + 5e-9)
+    columns["v(xdut.xcm.fgr)"] = vfgmp + 1.25e-3 * (time > fall + 5e-9)
+    return columns
 
 
-def test_copy_current_adds_the_fingers_of_an_extracted_copy():
-    # one copy in two fingers, and pair C's two copies on one drain in four fingers
-    values = {"a1": 2e-6, "a2": -2e-6, "c1": 1.5e-6, "c2": 1.5e-6, "c3": -1.5e-6, "c4": 1.5e-6}
-    copies = {("xint3", 0): (["a1", "a2"], 2.2), ("xint3", 1): (["c1", "c2", "c3", "c4"], 4.4)}
-    found = wake.copy_currents(values, copies, 2.2)
-    assert found[("copy", "xint3", 0)] == pytest.approx(4e-6)
-    assert found[("copy", "xint3", 1)] == pytest.approx(3e-6)
+def test_wake_figures_of_a_known_record():
+    found = wake.figures(wake_record())
+    assert found["fgrst_fall"] == pytest.approx(0.9e-6, abs=0.2e-9)
+    assert found["clamp_fall"] == pytest.approx(0.92e-6, abs=0.2e-9)
+    assert found["settle_us"] == pytest.approx(0.1 * math.log(100), rel=2e-3)
+    assert found["gate_error_input_mv"] == pytest.approx(3.0, abs=0.02)
+    assert found["gate_error_output_mv"] == pytest.approx(5.0, abs=0.02)
+    assert found["gate_error_cmff_mv"] == pytest.approx(0.7, abs=0.02)
+    assert found["gate_error_loop_mv"] == pytest.approx(0.4, abs=0.01)
+    # the level ramps by 1 mV over the 100 ns that end at the fall, read 2 ns early
+    assert found["level_motion_fgi1_mv"] == pytest.approx(0.98, abs=0.01)
+    assert found["injection_input_mv"] == pytest.approx(2.0, abs=0.03)
+    assert found["injection_mismatch_input_mv"] == pytest.approx(0.5, abs=0.01)
+    assert found["injection_mismatch_loop_mv"] == pytest.approx(0.25, abs=0.01)
+    assert found["injection_output_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["level_motion_fgo_mv"] == pytest.approx(0.1, abs=0.01)
+    assert found["level_error_fgi1_mv"] == pytest.approx(3.98, abs=0.01)
+    assert found["level_error_fgo_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["vcm_error_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert found["vcm_excursion_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert found["cm1_reset"] == pytest.approx(0.6, abs=1e-6)
+    assert found["cm1_error_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert found["cm1_peak_mv"] == pytest.approx(40.0, abs=0.05)
+    assert found["ready_us"] == pytest.approx(0.42, abs=1e-3)
+
+
+def test_wake_worst_gate_error_does_not_depend_on_the_integrator():
+    first = wake.figures(wake_record((1e-3, -3e-3, 2e-3)))
+    second = wake.figures(wake_record((-3e-3, 2e-3, 1e-3)))
+    assert first["gate_error_input_mv"] == pytest.approx(second["gate_error_input_mv"], abs=1e-9)
+    assert first["gate_error_input_mv"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_wake_fails_on_a_record_that_ends_before_the_window():
+    columns = wake_record()
+    cut = columns["time"] < 0.88e-6
     with pytest.raises(measure.MeasureError):
-        wake.copy_currents(values, {("xint1", 0): (["a1"], 0.0)}, 2.2)
+        wake.figures({name: values[cut] for name, values in columns.items()})
+
+
+def device_record():
+    """A device record of int1: two copies, the pair, two sources, and two V_DS margins."""
+    time = np.linspace(0.0, 5e-6, 1001)
+    release = 0.92e-6
+    awake = time > release
+    groups = {("cmff_copies", "xint1", 0): (["a1", "a2"], 12.0), ("cmff_copies", "xint1", 1): (["c1"], 6.0),
+              ("input_pair", "xint1", 0): (["p1"], 5.0), ("input_pair", "xint1", 1): (["n1"], 5.0),
+              ("input_sources", "xint1", 0): (["sp"], 9.0), ("input_sources", "xint1", 1): (["sn"], 9.0)}
+    dip = np.exp(-((time - release - 100e-9) / 20e-9) ** 2)
+    record = {("id", "xint1", "a1"): np.full(time.size, 6e-6), ("id", "xint1", "a2"): np.full(time.size, -6e-6),
+              ("id", "xint1", "c1"): np.full(time.size, 11e-6),
+              # an extracted finger with drain and source swapped reports a negative current
+              ("id", "xint1", "p1"): np.where(awake, 18.5e-6, 18e-6), ("id", "xint1", "n1"): np.full(time.size, -18e-6),
+              ("id", "xint1", "sp"): np.where(awake, 8e-6, 18e-6) - 5e-6 * dip, ("id", "xint1", "sn"): np.where(awake, 9e-6, 18e-6),
+              ("margin", "xint1", "xmip"): 0.2 - 0.15 * dip, ("margin", "xint2", "xmcap"): np.full(time.size, 0.1)}
+    return time, record, groups, release
+
+
+def test_wake_device_figures_of_a_known_record():
+    time, record, groups, release = device_record()
+    found, settled, released = wake.device_figures(time, record, groups, 6.0, release)
+    # 12 uA in two fingers of twice the width reads 6 uA a copy
+    assert found["least_copy_ua"] == pytest.approx(6.0)
+    assert found["pair1_dark_ua"] == pytest.approx(18.0)
+    assert found["pair1_ua"] == pytest.approx(18.25)
+    assert found["pair1_ratio"] == pytest.approx(18.25 / 18.0)
+    assert found["least_source_ua"] == pytest.approx(8.0)
+    assert found["least_source_release_ua"] == pytest.approx(3.0, abs=0.01)
+    assert found["vds_margin_mv"] == pytest.approx(100.0)
+    assert found["vds_margin_release_mv"] == pytest.approx(50.0, abs=0.5)
+    assert settled == ("xint2", "xmcap") and released == ("xint1", "xmip")
+
+
+def test_wake_device_figures_fail_without_a_group_or_width():
+    time, record, groups, release = device_record()
+    without = {key: value for key, value in groups.items() if key[0] != "input_sources"}
+    with pytest.raises(measure.MeasureError):
+        wake.device_figures(time, record, without, 6.0, release)
+    groups[("cmff_copies", "xint1", 1)] = (["c1"], 0.0)
+    with pytest.raises(measure.MeasureError):
+        wake.device_figures(time, record, groups, 6.0, release)
 
 
 def test_copy_groups_follow_the_nets_of_an_extracted_core():
     cells = channel_library()
     core = cells["mudif_intcore"]
-    core.elements = [element for element in core.elements if element.name not in ("xmcap", "xmcc1p", "xmcc2p")]
+    core.elements = [element for element in core.elements
+                     if not netlist.kit_device(element) or devices.role(element) != "cmff_copies"]
     # xmcap in two fingers, drain and source swapped in one; pair C's copies on ocp in three
-    for name, nodes, width in (("x1", "oap fgm vss vss", 1.1), ("x2", "vss fgm oap vss", 1.1),
-                               ("x3", "ocp fgm vss vss", 2.2), ("x4", "vss fgm ocp vss", 1.1),
-                               ("x5", "ocp fgm vss vss", 1.1)):
-        core.elements.append(netlist.Element(name, nodes.split(), "sky130_fd_pr__nfet_01v8", params={"w": str(width)}))
+    for name, nodes, width in (("x1", "oap fgm vdd vdd", 3.0), ("x2", "vdd fgm oap vdd", 3.0),
+                               ("x3", "ocp fgm vddc vddc", 6.0), ("x4", "vddc fgm ocp vddc", 3.0),
+                               ("x5", "ocp fgm vddc vddc", 3.0)):
+        core.elements.append(netlist.Element(name, nodes.split(), "sky130_fd_pr__pfet_01v8_lvt", params={"w": str(width)}))
     top = netlist.top_level("xdut vdd 0 inp inn outp outn a b c t0 t1 t2 mudif_top")
     found = {tuple(sorted(names)): width for names, width in devices.groups(cells, top, "xint3", "cmff_copies")}
-    assert found[("x1", "x2")] == pytest.approx(2.2)
-    assert found[("x3", "x4", "x5")] == pytest.approx(4.4)
-    # int1 parks pair C, so its copies form no group
+    assert found[("x1", "x2")] == pytest.approx(6.0)
+    assert found[("x3", "x4", "x5")] == pytest.approx(12.0)
+    # int1 parks pair C on a grounded rail, so its copies form no group
     parked = {tuple(sorted(names)) for names, _ in devices.groups(cells, top, "xint1", "cmff_copies")}
     assert ("x3", "x4", "x5") not in parked
-
-
-def test_wake_figures_of_a_known_record():
-    found, tightest = wake.figures(*wake_record())
-    assert found["fgrst_fall"] == pytest.approx(0.9e-6, abs=0.2e-9)
-    assert found["settle_us"] == pytest.approx(0.1 * math.log(100), rel=2e-3)
-    assert found["gate_error_input_mv"] == pytest.approx(3.0, abs=0.02)
-    assert found["gate_error_output_mv"] == pytest.approx(5.0, abs=0.02)
-    assert found["gate_error_cmff_mv"] == pytest.approx(0.7, abs=0.02)
-    # the level ramps by 1 mV over the 100 ns that end at the fall, read 2 ns early
-    assert found["level_motion_fgi_mv"] == pytest.approx(0.98, abs=0.01)
-    assert found["injection_input_mv"] == pytest.approx(2.0, abs=0.03)
-    assert found["injection_mismatch_input_mv"] == pytest.approx(0.5, abs=0.01)
-    assert found["injection_output_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert found["level_motion_fgo_mv"] == pytest.approx(0.1, abs=0.01)
-    assert found["level_error_fgi_mv"] == pytest.approx(3.98, abs=0.01)
-    assert found["level_error_fgo_mv"] == pytest.approx(0.0, abs=1e-9)
-    assert found["vcm_error_mv"] == pytest.approx(12.0, abs=1e-6)
-    assert found["vcm_excursion_mv"] == pytest.approx(30.0, abs=1e-6)
-    assert found["least_copy_ua"] == pytest.approx(4.0)
-    assert found["vds_margin_mv"] == pytest.approx(30.0)
-    assert tightest == ("xint2", "xmss")
-    assert found["ready_us"] == pytest.approx(0.42, abs=1e-3)
-
-
-def test_wake_worst_gate_error_does_not_depend_on_the_integrator():
-    first, _ = wake.figures(*wake_record((1e-3, -3e-3, 2e-3)))
-    second, _ = wake.figures(*wake_record((-3e-3, 2e-3, 1e-3)))
-    assert first["gate_error_input_mv"] == second["gate_error_input_mv"] == pytest.approx(3.0, abs=0.02)
-
-
-def test_wake_fails_on_a_record_that_ends_before_the_window():
-    columns, finals = wake_record()
-    cut = columns["time"] < 0.88e-6
-    with pytest.raises(measure.MeasureError):
-        wake.figures({name: values[cut] for name, values in columns.items()}, finals)
 
 
 # Selectivity and offset
