@@ -309,22 +309,42 @@ def cutoff_3db(f, gain):
     """Return the -3 dB frequency relative to the gain at the lowest frequency of the sweep.
 
     It is the first frequency at which the gain magnitude falls to 1/sqrt(2) of its value at the
-    first point, interpolated in dB against log f. A complex response is taken by its magnitude.
-    A gain that never falls that far raises MeasureError.
+    first point, found in dB against log f on a cubic through the two points either side of the
+    crossing. A complex response is taken by its magnitude. A gain that never falls that far
+    raises MeasureError.
     """
     f, gain = _record(f, gain, "cutoff")
     f = _frequencies(f, "cutoff")
     magnitude = np.abs(gain)
     if magnitude[0] == 0:
         raise MeasureError("cutoff: zero gain at the lowest frequency")
-    db = 20.0 * np.log10(np.maximum(magnitude / magnitude[0], 1e-300))
-    hits = np.flatnonzero((db[:-1] > HALF_POWER_DB) & (db[1:] <= HALF_POWER_DB))
+    db = 20.0 * np.log10(np.maximum(magnitude / magnitude[0], 1e-300)) - HALF_POWER_DB
+    hits = np.flatnonzero((db[:-1] > 0) & (db[1:] <= 0))
     if not hits.size:
         raise MeasureError(f"cutoff: the gain never falls 3 dB below its value at {f[0]:g} Hz")
     k = hits[0]
-    fraction = (HALF_POWER_DB - db[k]) / (db[k + 1] - db[k])
     log_f = np.log10(f)
-    return float(10.0 ** (log_f[k] + fraction * (log_f[k + 1] - log_f[k])))
+    width = log_f[k + 1] - log_f[k]
+    if width == 0:
+        return float(f[k])
+
+    # Fit a cubic through four points around the crossing, because a chord across the curved
+    # skirt reads about 0.14% low at 40 points a decade
+    first = min(max(k - 1, 0), max(f.size - 4, 0))
+    near = np.arange(first, min(first + 4, f.size))
+    if np.unique(log_f[near]).size < near.size:
+        near = np.array([k, k + 1])
+    shape = np.polyfit(log_f[near] - log_f[k], db[near], near.size - 1)
+
+    # Bisect the cubic between the two points, where it changes sign
+    low, high = 0.0, width
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if np.polyval(shape, middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return float(10.0 ** (log_f[k] + 0.5 * (low + high)))
 
 
 def passband_ripple_db(f, gain, edge):

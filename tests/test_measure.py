@@ -333,30 +333,70 @@ def test_settling_rejects_zero_final_and_outside_start():
 
 SWEEP = np.logspace(3, 9, 301)
 
+# The sweep of the cutoff bench, ac dec 40 1k 100meg
+BENCH_SWEEP = np.logspace(3, 8, 201)
+
+
+def chebyshev_cutoff_ratio():
+    """The exact -3 dB frequency of the 0.5 dB third-order Chebyshev over its ripple edge."""
+    return math.cosh(math.acosh(1.0 / math.sqrt(10.0 ** 0.05 - 1.0)) / 3.0)
+
 
 def test_cutoff_of_first_order_lowpass():
     gain = 1.0 / np.abs(1.0 + 1j * SWEEP / 1e6)
-    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(1e6, rel=2e-3)
+    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(1e6, rel=2e-4)
 
 
 def test_cutoff_of_second_order_butterworth_is_relative_to_lowest_point():
     gain = 0.5 / np.sqrt(1.0 + (SWEEP / 5e6) ** 4)
-    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(5e6, rel=2e-3)
+    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(5e6, rel=2e-4)
 
 
 def test_cutoff_takes_complex_response_by_magnitude():
     response = 1.0 / (1.0 + 1j * SWEEP / 2e6)
-    assert measure.cutoff_3db(SWEEP, response) == pytest.approx(2e6, rel=2e-3)
+    assert measure.cutoff_3db(SWEEP, response) == pytest.approx(2e6, rel=2e-4)
 
 
 def test_cutoff_of_chebyshev():
     gain = chebyshev_magnitude(SWEEP, 5e6 / measure.CHEBYSHEV_EDGE_RATIO)
-    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(5e6, rel=2e-3)
+    assert measure.cutoff_3db(SWEEP, gain) == pytest.approx(5e6, rel=2e-4)
+
+
+# 5.0119 MHz lies on a point of the bench sweep, 4.8697 MHz midway between two
+@pytest.mark.parametrize("f3db", [4.4e6, 4.8697e6, 5.0e6, 5.0119e6, 5.6e6])
+def test_cutoff_of_exact_chebyshev_on_the_bench_sweep_is_within_0p02_percent(f3db):
+    # A chord between the points reads 0.14% low here
+    edge = f3db / chebyshev_cutoff_ratio()
+    gain = 2e4 * chebyshev_magnitude(BENCH_SWEEP, edge)
+    assert measure.cutoff_3db(BENCH_SWEEP, gain) == pytest.approx(f3db, rel=2e-4)
+
+
+def test_cutoff_of_a_sweep_too_short_for_a_cubic():
+    # Three points an octave apart take a parabola, two a chord
+    frequency = np.array([1e6, 2e6, 4e6])
+    gain = 1.0 / np.sqrt(1.0 + (frequency / 1.5e6) ** 2)
+    exact = 1.5e6 * math.sqrt(2.0 * (1.0 + (1.0 / 1.5) ** 2) - 1.0)
+    assert measure.cutoff_3db(frequency, gain) == pytest.approx(exact, rel=0.002)
+    assert measure.cutoff_3db(frequency[:2], [1.0, 0.5]) == pytest.approx(math.sqrt(2.0) * 1e6, rel=1e-9)
 
 
 def test_cutoff_rejects_flat_response():
     with pytest.raises(measure.MeasureError, match="never falls"):
         measure.cutoff_3db(SWEEP, np.full(SWEEP.size, 0.9))
+
+
+@pytest.mark.parametrize("garbling, match", [
+    (lambda f, g: (f, np.where(np.arange(f.size) == 120, np.nan, g)), "not finite"),
+    (lambda f, g: (f[::-1], g), "increasing"),
+    (lambda f, g: (f, g[:-1]), "one length"),
+    (lambda f, g: (f[:1], g[:1]), "fewer than two"),
+    (lambda f, g: (f - 1e3, g), "positive"),
+    (lambda f, g: (f, g * (np.arange(f.size) > 0)), "zero gain"),
+])
+def test_cutoff_rejects_a_garbled_record(garbling, match):
+    gain = chebyshev_magnitude(BENCH_SWEEP, 5e6 / measure.CHEBYSHEV_EDGE_RATIO)
+    with pytest.raises(measure.MeasureError, match=match):
+        measure.cutoff_3db(*garbling(BENCH_SWEEP, gain))
 
 
 def test_ripple_of_chebyshev():
@@ -508,8 +548,25 @@ def test_cutoff_and_ripple_of_the_recorded_ladder():
     columns = measure.read_wrdata(CASES / "chebyshev_ladder.txt", ["frequency", "v(out)"])
     f3db = measure.cutoff_3db(columns["frequency"], columns["v(out)"])
     ripple = measure.passband_ripple_db(columns["frequency"], columns["v(out)"], f3db / measure.CHEBYSHEV_EDGE_RATIO)
-    assert f3db == pytest.approx(low, rel=1e-3)
+    assert f3db == pytest.approx(low, rel=2e-4)
     assert ripple == pytest.approx(np.ptp(passband), abs=0.005)
+
+
+@pytest.mark.parametrize("row, replace, match", [
+    (187, lambda line: line.replace("e", "x", 1), "not a number"),
+    (187, lambda line: " ".join(line.split()[:2]), "columns"),
+    (187, lambda line: line.replace("-6.13209493e-01", "nan"), "not finite"),
+])
+def test_cutoff_of_a_garbled_ladder_record_fails(tmp_path, row, replace, match):
+    path = garble(tmp_path, "chebyshev_ladder.txt", row, replace)
+    with pytest.raises(measure.MeasureError, match=match):
+        columns = measure.read_wrdata(path, ["frequency", "v(out)"])
+        measure.cutoff_3db(columns["frequency"], columns["v(out)"])
+
+
+def test_cutoff_of_a_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_wrdata(tmp_path / "chebyshev_ladder.txt", ["frequency", "v(out)"])
 
 
 def test_noise_of_the_recorded_resistor():
