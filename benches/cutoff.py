@@ -20,7 +20,7 @@ def farthest(cutoffs):
 
 def main():
     smallsignal.configure(sys.argv[1:], "Cutoff and ripple at the searched trim code.")
-    code = trimsearch.search("full")
+    code = trimsearch.search()
 
     # Judge the searched code at the corner
     results = [trimsearch.response(f"corner_{photo}ua", photo, code) for photo in JUDGED_UA]

@@ -51,7 +51,7 @@ def figures(columns):
 
 def main():
     smallsignal.configure(sys.argv[1:], "Selectivity at the searched trim code, sequencer co-simulated.")
-    code = trimsearch.search("short")
+    code = trimsearch.search()
     body = f"""{smallsignal.preamble()}
 {smallsignal.sequenced_channel(code, SOURCES)}
 .control

@@ -99,7 +99,7 @@ def current_name(device, quantity):
 
 def main():
     smallsignal.configure(sys.argv[1:], "Floating-gate droop of one integrator at the searched trim code.")
-    code = trimsearch.search("short")
+    code = trimsearch.search()
     bench = circuit(code)
     cells = smallsignal.library()
     held = gates(cells, netlist.top_level(bench))

@@ -106,7 +106,7 @@ write {name}.raw""", extra="* KLU gives wrong .noise results, so keep the sparse
 def main():
     smallsignal.configure(sys.argv[1:], "Input-referred noise at the searched trim code.")
     CORE_ROLES.update(devices.check_core(smallsignal.library()))
-    code = trimsearch.search("full")
+    code = trimsearch.search()
     results = {photo: noise_at(photo, code) for photo in PHOTO_UA}
     for photo, (rms, parts) in results.items():
         print(f"in_rms_{photo}ua_na = {rms * 1e9:.4f}")

@@ -73,7 +73,7 @@ def channel(code, awake, broken, reset=False):
 
 def main():
     smallsignal.configure(sys.argv[1:], "Loop gains of the integrators and the vcm buffer at the searched trim code.")
-    code = trimsearch.search("short")
+    code = trimsearch.search()
     gates = [f"xint{index}.xcore.{gate}" for index in (1, 2, 3) for gate in smallsignal.GATES]
     values = smallsignal.settle_gates("stab_settle", channel(code, False, False), gates)
     runs = []

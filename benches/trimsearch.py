@@ -14,10 +14,10 @@ CODES = range(8)
 FIRST_CODE = 4
 SEARCH_UA = 10
 CONDITIONS = smallsignal.Conditions(temp=27, vdd=1.5)
+RUNS = 3
 
-# Cutoff ratio from one code to the next, as the trim string gives it on the extracted core
-# (doc/trim_table.rst). A higher code gives a higher cutoff.
-CODE_STEP = 1.079
+# A trim that moves the cutoff by less than this ratio a code is taken as one that does not work
+LEAST_STEP = 1.01
 
 
 def offset(hertz):
@@ -31,46 +31,127 @@ def nearer(first, second):
     return code_a if offset(hertz_a) <= offset(hertz_b) else code_b
 
 
-def full_search(cutoff):
-    """Walk from the first code towards the target and keep the nearer code of the bracket.
+def string_step(cells):
+    """The first guess of the cutoff ratio a code, from the trim string of mudif_bias.
 
-    cutoff(code) returns the simulated cutoff in Hz. A target outside the range gives the end
-    code that was reached.
+    The constant-gm core sets gm to 1/R and the cutoff follows gm, so the guess is the string's
+    mean tap ratio R(code) / R(code + 1), counted in squares from rs to each tap tN. The squares
+    leave out the heads and the tap switches, so the guess runs above the real step, which the
+    runs then measure.
     """
-    code = FIRST_CODE
-    step = 1 if cutoff(code) < TARGET_HZ else -1
-    while code + step in CODES:
-        after = code + step
-        if (cutoff(after) - TARGET_HZ) * (cutoff(code) - TARGET_HZ) <= 0:
-            return nearer((code, cutoff(code)), (after, cutoff(after)))
-        code = after
-    return code
+    try:
+        bias = cells["mudif_bias"]
+    except KeyError:
+        raise smallsignal.RunError("no mudif_bias in the netlist to read the trim string from") from None
+
+    # Collect the resistor segments
+    segments = {}
+    for element in bias.elements:
+        if "res_" not in element.model or len(element.nodes) < 2:
+            continue
+        try:
+            squares = float(element.params["l"]) / float(element.params["w"])
+        except (KeyError, ValueError):
+            raise smallsignal.RunError(f"mudif_bias {element.name}: no plain w and l to count squares from") from None
+        for near, far in (element.nodes[:2], element.nodes[1::-1]):
+            segments.setdefault(near, []).append((far, squares))
+
+    # Walk the string from rs
+    resistance = {}
+    node, total, seen = "rs", 0.0, {"rs"}
+    while True:
+        onward = [(far, squares) for far, squares in segments.get(node, []) if far not in seen]
+        if len(onward) != 1:
+            break
+        node, squares = onward[0]
+        total += squares
+        seen.add(node)
+        if node.startswith("t") and node[1:].isdigit():
+            resistance[int(node[1:])] = total
+    missing = [code for code in CODES if code not in resistance]
+    if missing:
+        taps = ", ".join(f"t{code}" for code in reversed(missing))
+        raise smallsignal.RunError(f"the trim string of mudif_bias reaches no tap {taps} from rs")
+    step = (resistance[CODES[0]] / resistance[CODES[-1]]) ** (1.0 / (CODES[-1] - CODES[0]))
+    if step < LEAST_STEP:
+        raise smallsignal.RunError(f"the trim string of mudif_bias steps by {step:.4f} a code, which moves nothing")
+    return step
 
 
-def predicted(code, hertz, other):
-    return hertz * CODE_STEP ** (other - code)
+def estimate(found, code, first_step):
+    """The cutoff at code from the simulated ones: from a single run with first_step, else on a
+    line or, from three runs, a parabola through their log cutoffs."""
+    codes = sorted(found)
+    if len(codes) == 1:
+        return found[codes[0]] * first_step ** (code - codes[0])
+    logs = [math.log(found[simulated]) for simulated in codes]
+    return math.exp(np.polyval(np.polyfit(codes, logs, len(codes) - 1), code))
 
 
-def short_search(cutoff):
-    """Predict the code from one run at the first code, then confirm it with one more run.
+def predicted(found, first_step):
+    return min(CODES, key=lambda code: (offset(estimate(found, code, first_step)), code))
 
-    The predicted code's neighbour towards the target completes the bracket: its simulated
-    cutoff where it is the first code, else a prediction from the step.
+
+def toward(hertz):
+    """The direction of the code that moves a cutoff towards the target."""
+    return 1 if hertz < TARGET_HZ else -1
+
+
+def check_rise(found):
+    codes = sorted(found)
+    for low, high in zip(codes, codes[1:]):
+        if (found[high] / found[low]) ** (1.0 / (high - low)) < LEAST_STEP:
+            raise smallsignal.RunError(
+                f"the cutoff does not rise with the trim code: {found[low] / 1e6:.4f} MHz at code {low}, "
+                f"{found[high] / 1e6:.4f} MHz at code {high}")
+
+
+def find_code(cutoff, first_step):
+    """Choose the code nearest the target in at most three calls of cutoff(code), in Hz.
+
+    The second code is predicted from the first run with first_step, and the third from the step
+    of the first two runs. The nearer code of the bracket is kept. A member of the bracket is
+    simulated while a run is left and estimated from the runs otherwise. Returns the code and
+    the simulated cutoffs by code.
     """
-    first = cutoff(FIRST_CODE)
-    guess = FIRST_CODE + round(math.log(TARGET_HZ / first) / math.log(CODE_STEP))
-    guess = min(max(guess, CODES[0]), CODES[-1])
-    if guess == FIRST_CODE:
-        neighbour = FIRST_CODE + (1 if first < TARGET_HZ else -1)
+    found = {}
+
+    def run(code):
+        hertz = cutoff(code)
+        if isinstance(hertz, bool) or not isinstance(hertz, (int, float, np.floating)) \
+                or not math.isfinite(hertz) or hertz <= 0:
+            raise smallsignal.RunError(f"code {code} gave a cutoff of {hertz!r}, not a positive frequency")
+        found[code] = float(hertz)
+        check_rise(found)
+
+    # Predict from the first code with the first step
+    run(FIRST_CODE)
+    second = predicted(found, first_step)
+    if second == FIRST_CODE:
+        second += toward(found[FIRST_CODE])
+    run(second)
+
+    # Predict again with the step of the two runs
+    best = predicted(found, first_step)
+    step = (found[second] / found[FIRST_CODE]) ** (1.0 / (second - FIRST_CODE))
+    print(f"search: {100 * (step - 1):.2f}% a code from the runs, code {best} predicted", file=sys.stderr, flush=True)
+    if best not in found:
+        run(best)
+
+    # Complete the bracket, walking on estimates past the runs where the step has changed
+    def value(code):
+        return found[code] if code in found else estimate(found, code, first_step)
+
+    code = best
+    while True:
+        neighbour = code + toward(value(code))
         if neighbour not in CODES:
-            return FIRST_CODE
-        return nearer((FIRST_CODE, first), (neighbour, predicted(FIRST_CODE, first, neighbour)))
-    found = cutoff(guess)
-    neighbour = guess + (1 if found < TARGET_HZ else -1)
-    if neighbour not in CODES:
-        return guess
-    other = first if neighbour == FIRST_CODE else predicted(guess, found, neighbour)
-    return nearer((guess, found), (neighbour, other))
+            return code, found
+        if neighbour not in found and len(found) < RUNS:
+            run(neighbour)
+        if toward(value(neighbour)) != toward(value(code)):
+            return nearer((code, value(code)), (neighbour, value(neighbour))), found
+        code = neighbour
 
 
 def response(name, photo_ua, code, conditions=smallsignal.CORNER):
@@ -103,21 +184,19 @@ def forced_code():
     return code
 
 
-def search(kind):
-    """Run the full or the short search, print what it found, and return the code."""
+def search():
+    """Search the code at 27 C and 1.5 V, print what it found, and return the code."""
     forced = forced_code()
     if forced is not None:
         print(f"code = {forced}")
         print("code_forced = 1")
         return forced
-    found = {}
+    first_step = string_step(smallsignal.library())
 
     def cutoff(code):
-        if code not in found:
-            found[code] = response(f"search_code{code}", SEARCH_UA, code, CONDITIONS)[0]
-        return found[code]
+        return response(f"search_code{code}", SEARCH_UA, code, CONDITIONS)[0]
 
-    code = {"full": full_search, "short": short_search}[kind](cutoff)
+    code, found = find_code(cutoff, first_step)
     for simulated, hertz in sorted(found.items()):
         print(f"search_code{simulated}_mhz = {hertz / 1e6:.4f}")
     print(f"code = {code}")

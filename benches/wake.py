@@ -144,7 +144,7 @@ def figures(columns, finals):
 
 def main():
     smallsignal.configure(sys.argv[1:], "Wake from sleep at the searched trim code, sequencer co-simulated.")
-    code = trimsearch.search("short")
+    code = trimsearch.search()
     cells = smallsignal.library()
     channel = smallsignal.sequenced_channel(code, smallsignal.photodiode(PHOTO_UA), ENABLE_AT)
     finals, copies = final_names(cells, netlist.top_level(channel))

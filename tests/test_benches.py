@@ -151,28 +151,109 @@ def test_printed_fails_on_a_missing_repeated_or_garbled_value(log, match):
 
 # Trim search
 
-def geometric(first, step):
+# A first guess of the step, and the real steps a factor of 1.5 below and above it
+GUESS = 1.079
+STEPS = [GUESS ** (1 / 1.5), GUESS, GUESS ** 1.5]
+FIRSTS = [3.0e6, 3.6e6, 4.2149e6, 4.6e6, 4.93e6, 5.0e6, 5.1506e6, 5.9e6, 7.0e6, 9.0e6]
+
+
+def counted(response):
     calls = []
 
     def cutoff(code):
         calls.append(code)
-        return first * step ** (code - trimsearch.FIRST_CODE)
+        return response(code)
     return cutoff, calls
 
 
-def nearest(first, step):
-    return min(trimsearch.CODES, key=lambda code: (trimsearch.offset(first * step ** (code - 4)), code))
+def nearest(response):
+    return min(trimsearch.CODES, key=lambda code: (trimsearch.offset(response(code)), code))
 
 
-@pytest.mark.parametrize("first", [5.1506e6, 4.2149e6, 4.6e6, 5.9e6, 5.0e6, 3.0e6, 8.0e6])
-def test_full_search_finds_the_nearest_code(first):
-    cutoff, _ = geometric(first, 1.05)
-    assert trimsearch.full_search(cutoff) == nearest(first, 1.05)
+def geometric(first, step):
+    return lambda code: first * step ** (code - trimsearch.FIRST_CODE)
 
 
-def test_full_search_stops_at_the_end_of_the_range():
-    assert trimsearch.full_search(geometric(3.0e6, 1.05)[0]) == 7
-    assert trimsearch.full_search(geometric(8.0e6, 1.05)[0]) == 0
+def string_shaped(first, heads):
+    # The cutoff follows 1/R of a trim string whose taps step 11.7% in squares, with fixed heads
+    squares = [sum(1.117 ** -tap for tap in range(code, 8)) for code in range(8)]
+    return lambda code: first * (squares[4] + heads) / (squares[code] + heads)
+
+
+def curved(first, curvature):
+    return lambda code: first * math.exp(0.076 * (code - 4) + curvature * (code - 4) ** 2)
+
+
+def check_search(response, first_step=GUESS):
+    cutoff, calls = counted(response)
+    code, found = trimsearch.find_code(cutoff, first_step)
+    assert len(calls) <= 3 and len(set(calls)) == len(calls), calls
+    assert set(found) == set(calls)
+    return code, calls
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("first", FIRSTS)
+def test_search_on_geometric_steps_finds_the_nearest_code(first, step):
+    response = geometric(first, step)
+    assert check_search(response)[0] == nearest(response)
+
+
+@pytest.mark.parametrize("first", FIRSTS)
+@pytest.mark.parametrize("shape", [lambda first: string_shaped(first, 0.0), lambda first: string_shaped(first, 3.0),
+                                   lambda first: curved(first, 0.008), lambda first: curved(first, -0.008)])
+def test_search_on_uneven_steps_finds_the_nearest_code(shape, first):
+    response = shape(first)
+    assert check_search(response)[0] == nearest(response)
+
+
+def test_search_cases_by_hand():
+    # The schematic at tt: 6.29 MHz at code 4 and 8.5% a code give code 2 first, then code 1
+    # (4.816 MHz, 3.7% low) beats code 2 (5.265 MHz, 5.2% high)
+    simulated = {4: 6.2905e6, 3: 5.753e6, 2: 5.2647e6, 1: 4.8163e6}
+    assert check_search(simulated.__getitem__, 1.0964) == (1, [4, 2, 1])
+    # 4.93 MHz at code 4 is already nearest, and code 5 completes the bracket in two runs
+    simulated = {4: 4.93e6, 5: 5.32e6}
+    assert check_search(simulated.__getitem__) == (4, [4, 5])
+    # a guess of 7.9% against a real 4% runs code 6 second, whose step puts the target past code 7
+    simulated = {4: 4.2e6, 6: 4.5427e6, 7: 4.7244e6}
+    assert check_search(simulated.__getitem__) == (7, [4, 6, 7])
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("first, end", [(2.5e6, 7), (3.5e6, 7), (7.5e6, 0), (12e6, 0)])
+def test_search_stops_at_the_ends_of_the_range(first, end, step):
+    assert check_search(geometric(first, step))[0] == end
+
+
+@pytest.mark.parametrize("end", [0, 7])
+def test_search_lands_on_an_end_code_at_the_target(end):
+    response = lambda code: trimsearch.TARGET_HZ * GUESS ** (code - end)  # noqa: E731
+    assert check_search(response)[0] == end
+
+
+def test_search_takes_at_most_three_runs_over_every_cutoff():
+    for first in np.geomspace(2.0e6, 12.0e6, 400):
+        shapes = [geometric(first, step) for step in STEPS]
+        shapes += [string_shaped(first, 3.0), curved(first, 0.008), curved(first, -0.008)]
+        for response in shapes:
+            check_search(response)
+
+
+@pytest.mark.parametrize("response", [lambda code: 5.3e6, lambda code: 5.3e6 * 1.005 ** code,
+                                      lambda code: 5.3e6 * 0.93 ** (code - 4)])
+def test_search_fails_when_the_cutoff_does_not_rise_with_the_code(response):
+    with pytest.raises(smallsignal.RunError, match="does not rise"):
+        trimsearch.find_code(response, GUESS)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -4.0e6, 0.0, None, "5e6", True])
+def test_search_fails_on_a_garbled_cutoff(bad):
+    response = lambda code: 5.3e6 if code == trimsearch.FIRST_CODE else bad  # noqa: E731
+    with pytest.raises(smallsignal.RunError, match="not a positive frequency"):
+        trimsearch.find_code(response, GUESS)
+    with pytest.raises(smallsignal.RunError, match="not a positive frequency"):
+        trimsearch.find_code(lambda code: bad, GUESS)
 
 
 def test_nearer_is_in_ratio_and_independent_of_order():
@@ -184,32 +265,75 @@ def test_nearer_is_in_ratio_and_independent_of_order():
     assert trimsearch.nearer((4, 4.5e6), (5, 5.5e6)) == 5
 
 
-@pytest.mark.parametrize("first", [5.1506e6, 4.2149e6, 4.6e6, 5.9e6, 5.0e6, 3.6e6, 7.0e6])
-def test_short_search_on_the_nominal_step_finds_the_nearest_code_in_two_runs(first):
-    cutoff, calls = geometric(first, trimsearch.CODE_STEP)
-    assert trimsearch.short_search(cutoff) == nearest(first, trimsearch.CODE_STEP)
-    assert len(set(calls)) <= 2
+def trim_string(lengths):
+    lines = [".subckt mudif_bias vss"]
+    node = "rs"
+    for code in range(7, -1, -1):
+        lines.append(f"xr{code} {node} t{code} vss sky130_fd_pr__res_high_po w=2 l={lengths[code]}")
+        node = f"t{code}"
+    lines.append("xother vtop vd1 vss sky130_fd_pr__res_high_po w=0.5 l=115")
+    return netlist.parse("\n".join(lines + [".ends mudif_bias"]))
 
 
-def test_short_search_cases_by_hand():
-    # 4.2149 MHz predicts code 6; 4.649 MHz there and 5.016 MHz predicted at 7, so 7
-    simulated = {4: 4.2149e6, 6: 4.6492e6}
-    assert trimsearch.short_search(simulated.__getitem__) == 7
-    # a steep step overshoots to 5.76 MHz at 5, and the simulated 4.8 MHz at 4 is nearer
-    simulated = {4: 4.8e6, 5: 5.76e6}
-    assert trimsearch.short_search(simulated.__getitem__) == 4
-    # 4.6 MHz predicts 5; 4.963 MHz there against 5.356 MHz predicted at 6, so 5
-    simulated = {4: 4.6e6, 5: 4.6e6 * 1.079}
-    assert trimsearch.short_search(simulated.__getitem__) == 5
-    # a cutoff far above the range ends at code 0 with one more run
-    simulated = {4: 9.0e6, 0: 6.7e6}
-    assert trimsearch.short_search(simulated.__getitem__) == 0
+def test_string_step_counts_squares_from_rs_to_each_tap():
+    # 20 squares at code 7 and a 10% step in squares a code
+    lengths = {7: 40.0}
+    for code in range(6, -1, -1):
+        lengths[code] = 40.0 * (1.1 ** (7 - code) - 1.1 ** (6 - code))
+    assert trimsearch.string_step(trim_string(lengths)) == pytest.approx(1.1, rel=1e-9)
+
+
+def test_string_step_of_the_bias_lies_between_the_ends_of_a_useful_trim():
+    assert 1.02 < trimsearch.string_step(channel_library()) < 1.2
+
+
+def test_string_step_fails_without_a_whole_string():
+    lengths = {code: 2.0 for code in range(8)}
+    cells = trim_string(lengths)
+    cells["mudif_bias"].elements = [element for element in cells["mudif_bias"].elements if element.name != "xr2"]
+    with pytest.raises(smallsignal.RunError, match="no tap t2"):
+        trimsearch.string_step(cells)
+    with pytest.raises(smallsignal.RunError, match="no mudif_bias"):
+        trimsearch.string_step({})
 
 
 @pytest.mark.parametrize("cutoffs", [[4.4e6, 5.4e6], [5.4e6, 4.4e6]])
 def test_cutoff_judges_the_corner_farthest_from_the_target_in_ratio(cutoffs):
     # 4.4 MHz is 12.8% below in ratio, 5.4 MHz 7.7% above
     assert cutoff.farthest(cutoffs) == 4.4e6
+
+
+def unlink(path):
+    path.unlink()
+
+
+def drop_a_column(path):
+    lines = path.read_text().splitlines()
+    lines[150] = " ".join(lines[150].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def put_nan(path):
+    lines = path.read_text().splitlines()
+    fields = lines[150].split()
+    lines[150] = " ".join(fields[:1] + ["nan"] + fields[2:])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage, match", [(unlink, "no such file"), (drop_a_column, "columns"),
+                                           (put_nan, "not finite")])
+def test_response_fails_on_a_missing_or_garbled_record(fake_signoff, monkeypatch, tmp_path, damage, match):
+    fake = smallsignal.run
+
+    def run(name, body):
+        log = fake(name, body)
+        if not name.endswith("_settle"):
+            damage(tmp_path / f"{name}.txt")
+        return log
+
+    monkeypatch.setattr(smallsignal, "run", run)
+    with pytest.raises(measure.MeasureError, match=match):
+        trimsearch.response("corner_0ua", 0, 4)
 
 
 def chebyshev_response(f3db):
@@ -266,11 +390,10 @@ def fake_signoff(tmp_path, monkeypatch):
 
 def test_search_settles_and_runs_each_code_at_27_c_and_1v5(fake_signoff, capsys):
     header, decks = fake_signoff
-    code = trimsearch.search("full")
-    assert code == 7
+    assert trimsearch.search() == 7
     assert "code = 7" in capsys.readouterr().out.splitlines()
     searched = [name for name in decks if name.startswith("search_code") and not name.endswith("_settle")]
-    assert sorted(searched) == ["search_code4", "search_code5", "search_code6", "search_code7"]
+    assert sorted(searched) == ["search_code4", "search_code6", "search_code7"]
     for name in searched:
         assert effective_conditions(decks[f"{name}_settle"], header) == (27.0, 1.5)
         assert effective_conditions(decks[name], header) == (27.0, 1.5)
@@ -283,18 +406,21 @@ def test_corner_runs_settle_and_analyse_at_the_corner(fake_signoff):
     assert effective_conditions(decks["corner_0ua"], header) == (-20.0, 1.425)
 
 
-def test_short_search_prints_its_code(fake_signoff, capsys):
-    _, decks = fake_signoff
-    assert trimsearch.search("short") == 7
-    out = capsys.readouterr().out.splitlines()
-    assert "code = 7" in out
-    assert len([name for name in decks if name.startswith("search_code") and not name.endswith("_settle")]) == 2
+def test_search_prints_each_run_and_its_code(fake_signoff, capsys):
+    # 4.2149 MHz at code 4 and 5% a code, so 4.647 MHz at code 6 and 4.879 MHz at code 7
+    trimsearch.search()
+    printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", capsys.readouterr().out))
+    assert set(printed) == {"search_code4_mhz", "search_code6_mhz", "search_code7_mhz", "code"}
+    assert float(printed["search_code4_mhz"]) == pytest.approx(4.2149, rel=2e-4)
+    assert float(printed["search_code6_mhz"]) == pytest.approx(4.2149 * 1.05 ** 2, rel=2e-4)
+    assert float(printed["search_code7_mhz"]) == pytest.approx(4.2149 * 1.05 ** 3, rel=2e-4)
+    assert printed["code"] == "7"
 
 
 def test_forced_code_skips_the_search(fake_signoff, capsys, monkeypatch):
     _, decks = fake_signoff
     monkeypatch.setenv("SIGNOFF_CODE", "0")
-    assert trimsearch.search("full") == 0
+    assert trimsearch.search() == 0
     assert "code = 0" in capsys.readouterr().out.splitlines()
     assert not [name for name in decks if name.startswith("search_code")]
 
