@@ -1,13 +1,25 @@
 # MUDIF build and checks
 
-PYTHON ?= python3
+HOST_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/mudif.toml
 JOBS ?= 8
+TYPICAL_JOBS ?= 4
+TYPICAL_RUN := build/signoff/typical
 
-.PHONY: all rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records plots clean
+.PHONY: all venv rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records plots clean
 
 all: rtl layout
+
+# Make the virtual environment that every Python step and bench uses
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Compile the sequencer for d_cosim
 rtl: build/rtl/mudif_seq.vvp
@@ -17,7 +29,7 @@ build/rtl/mudif_seq.vvp: rtl/mudif_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # Draw the integrator core
-layout:
+layout: venv
 	$(PYTHON) layout/mudif_intcore.py
 
 # Redraw the committed picture of the core
@@ -25,13 +37,13 @@ layout_png: layout
 	klayout -zz -r layout/mudif_intcore_png.py
 
 # Rebuild the gm/ID tables
-gmid:
+gmid: venv
 	$(PYTHON) tools/gmid/sweep.py
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout venv
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	$(SIGNOFF) run signoff/mudif_intcore.toml -j $(JOBS)
 
@@ -39,26 +51,27 @@ signoff: rtl layout
 test: rtl pytest signoff
 
 # Run the channel at the typical corner and print its main figures
-typical: rtl layout
-	$(SIGNOFF) sim $(CONFIG) func --corner tt
-	$(SIGNOFF) sim $(CONFIG) wake --corner tt
-	$(SIGNOFF) sim $(CONFIG) supply --corner tt
-	$(SIGNOFF) sim $(CONFIG) cutoff --corner tt
+# The table is printed after a missed row too, and the run's status is kept.
+typical: rtl layout venv
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) func wake supply cutoff --corner tt -j $(TYPICAL_JOBS) --out $(TYPICAL_RUN) || status=$$?; \
+	echo; cat $(TYPICAL_RUN)/spec/table.md || status=1; \
+	exit $$status
 
 # Record the untrimmed spread and the drift at a fixed code (doc/trim_table.rst)
-trim-table: rtl layout
+trim-table: rtl layout venv
 	$(PYTHON) tools/trim/table.py
 
 # Run each block's shortest bench at the crossings (doc/crossings.rst)
-crossings: rtl layout
+crossings: rtl layout venv
 	$(PYTHON) tools/crossings/run.py
 
 # Record the model's cutoff over every code, its distortion sweep and noise spectrum (doc/model_records.rst)
-model-records: rtl layout
+model-records: rtl layout venv
 	$(PYTHON) model/records.py
 
 # Draw the datasheet's plots from the last sign-off run
-plots:
+plots: venv
 	$(PYTHON) tools/plots/datasheet.py
 
 clean:
