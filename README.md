@@ -63,18 +63,36 @@ budgets of the plan that are missed are listed with their figures and reasons in
 
 ## Running it
 
-You need `signoff`, the project's sign-off command, which judges every row against the locked
-limits. It is a tool that this project needs and does not contain. You also need ngspice 45,
-Icarus Verilog 13, Python 3.11 with numpy, scipy, pytest and gdstk (and matplotlib for the
-plots), Magic, netgen and KLayout (for the drawn core's DRC and LVS), OpenROAD-flow-scripts with
-Yosys and OpenROAD in `$FLOW_HOME` (for the sequencer's flow), and the sky130A kit under
-`$PDK_ROOT`.
+The project installs its own Python packages, but not the tools around them. You need
+`signoff`, the project's sign-off command, which judges every row against the locked limits and
+which this project does not contain. You also need ngspice 45, Icarus Verilog 13, Python 3.11
+with its `venv` module, GNU make, Magic, netgen and KLayout (for the drawn core's DRC and LVS),
+OpenROAD-flow-scripts with Yosys and OpenROAD in `$FLOW_HOME` (for the sequencer's flow), and the
+sky130A kit under `$PDK_ROOT`.
 
 To run the channel at the typical corner and print its main figures:
 
 ```
 make typical
 ```
+
+The first make target that runs Python creates the virtual environment `build/venv` and installs
+the packages of `requirements.txt` into it (numpy, scipy, pytest, gdstk and matplotlib, at the
+versions that the project was run with). Every target and bench then uses `build/venv/bin/python`,
+and the environment is made again only when `requirements.txt` changes. `make typical` also
+compiles the sequencer and draws the integrator core, then runs the func, wake, supply and cutoff
+benches at tt in one `signoff sim` with four benches in parallel (`TYPICAL_JOBS=2` runs two). It
+prints the table that the run leaves in `build/signoff/typical/spec/table.md`, and fails when a
+row is missed or a bench cannot run.
+
+To pass the tests (the measurement tests, then the whole sign-off at every corner, of the channel
+and of the drawn core):
+
+```
+make test
+```
+
+The whole sign-off takes over 20 minutes on 8 cores.
 
 To draw the integrator core into `build/layout/mudif_intcore.gds`:
 
@@ -97,16 +115,11 @@ To redraw the datasheet's plots from the last sign-off run:
 make plots
 ```
 
-To pass the tests (the measurement tests, then the whole sign-off at every corner, of the channel
-and of the drawn core):
-
-```
-make test
-```
-
-`.ci/run` installs what the tests need and runs `make test`. The last line of a sign-off run is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`.
+`.ci/run` installs make, python3 and python3-venv with apt-get where they are missing, makes the
+virtual environment through make, checks the other tools and the kit, prints `signoff/pending` and
+runs `make test`. It needs nothing in `$HOME`. The last line of a sign-off run is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
 ## Pins
 
