@@ -152,7 +152,7 @@ def test_printed_fails_on_a_missing_repeated_or_garbled_value(log, match):
 # Trim search
 
 # A first guess of the step, and the real steps a factor of 1.5 below and above it
-GUESS = 1.079
+GUESS = 1.08
 STEPS = [GUESS ** (1 / 1.5), GUESS, GUESS ** 1.5]
 FIRSTS = [3.0e6, 3.6e6, 4.2149e6, 4.6e6, 4.93e6, 5.0e6, 5.1506e6, 5.9e6, 7.0e6, 9.0e6]
 
@@ -215,7 +215,7 @@ def test_search_cases_by_hand():
     # 4.93 MHz at code 4 is already nearest, and code 5 completes the bracket in two runs
     simulated = {4: 4.93e6, 5: 5.32e6}
     assert check_search(simulated.__getitem__) == (4, [4, 5])
-    # a guess of 7.9% against a real 4% runs code 6 second, whose step puts the target past code 7
+    # a guess of 8% against a real 4% runs code 6 second, whose step puts the target past code 7
     simulated = {4: 4.2e6, 6: 4.5427e6, 7: 4.7244e6}
     assert check_search(simulated.__getitem__) == (7, [4, 6, 7])
 
