@@ -421,7 +421,7 @@ def corner_temperature():
 
 def main():
     smallsignal.configure(sys.argv[1:], "The channel's model from block simulations, against the transistors.")
-    code = trimsearch.search("short")
+    code = trimsearch.search()
     cells = smallsignal.library()
 
     # Settle the channel and measure its transimpedance

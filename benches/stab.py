@@ -132,7 +132,7 @@ wrdata {name}.txt loop_cm
 
 def main():
     smallsignal.configure(sys.argv[1:], "Loop gains of the integrators and the vcm buffer at the searched trim code.")
-    code = trimsearch.search("short")
+    code = trimsearch.search()
     values = smallsignal.settle_gates("stab_settle", channel(code, False, False), GATES)
     runs = []
     for integrator, (pnode, nnode) in NODES.items():

@@ -213,7 +213,7 @@ def figures(columns):
 
 def main():
     smallsignal.configure(sys.argv[1:], "Wake from sleep at the searched trim code, sequencer co-simulated.")
-    code = trimsearch.search("short")
+    code = trimsearch.search()
     cells = smallsignal.library()
     channel = smallsignal.sequenced_channel(code, smallsignal.photodiode(PHOTO_UA), ENABLE_AT)
     quantities, device_saves, groups = device_quantities(cells, netlist.top_level(channel))
