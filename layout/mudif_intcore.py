@@ -2,130 +2,57 @@
 # Integrator core layout
 
 import math
+import re
 from collections import defaultdict
 from pathlib import Path
 
 import gdstk
 
 CELL = "mudif_intcore"
+NETLIST = Path("ip") / f"{CELL}.spice"
 GDS = Path("build/layout") / f"{CELL}.gds"
 
-# Devices of ip/mudif_intcore.spice: W and L in um, fingers, drain gate source body
-DEVICES = [
-    ("xmip",   "nfet",     12.0, 1.5,  4, "inp",  "fgip",   "vss",  "vss"),
-    ("xmin",   "nfet",     12.0, 1.5,  4, "inn",  "fgin",   "vss",  "vss"),
-    ("xmsip",  "pfet_lvt",  4.0, 4.0,  2, "inp",  "vbp",    "vdd",  "vdd"),
-    ("xmsin",  "pfet_lvt",  4.0, 4.0,  2, "inn",  "vbp",    "vdd",  "vdd"),
-    ("xmoap",  "nfet",      3.0, 2.5,  2, "oap",  "fgop",   "vss",  "vss"),
-    ("xmoan",  "nfet",      3.0, 2.5,  2, "oan",  "fgon",   "vss",  "vss"),
-    ("xmobp",  "nfet",      3.0, 2.5,  2, "obp",  "fgop",   "vss",  "vss"),
-    ("xmobn",  "nfet",      3.0, 2.5,  2, "obn",  "fgon",   "vss",  "vss"),
-    ("xmoc1p", "nfet",      3.0, 2.5,  2, "ocp",  "fgop",   "vss",  "vss"),
-    ("xmoc1n", "nfet",      3.0, 2.5,  2, "ocn",  "fgon",   "vss",  "vss"),
-    ("xmoc2p", "nfet",      3.0, 2.5,  2, "ocp",  "fgop",   "vss",  "vss"),
-    ("xmoc2n", "nfet",      3.0, 2.5,  2, "ocn",  "fgon",   "vss",  "vss"),
-    ("xmosp",  "nfet",      3.0, 2.5,  2, "vs",   "fgop",   "vss",  "vss"),
-    ("xmosn",  "nfet",      3.0, 2.5,  2, "vs",   "fgon",   "vss",  "vss"),
-    ("xmdp",   "nfet",      3.3, 6.0,  2, "vs",   "fgm",    "vss",  "vss"),
-    ("xmdn",   "nfet",      3.3, 6.0,  2, "vs",   "fgm",    "vss",  "vss"),
-    ("xmcap",  "nfet",      3.3, 6.0,  2, "oap",  "fgm",    "vss",  "vss"),
-    ("xmcan",  "nfet",      3.3, 6.0,  2, "oan",  "fgm",    "vss",  "vss"),
-    ("xmcbp",  "nfet",      3.3, 6.0,  2, "obp",  "fgm",    "vss",  "vss"),
-    ("xmcbn",  "nfet",      3.3, 6.0,  2, "obn",  "fgm",    "vss",  "vss"),
-    ("xmcc1p", "nfet",      3.3, 6.0,  2, "ocp",  "fgm",    "vss",  "vss"),
-    ("xmcc1n", "nfet",      3.3, 6.0,  2, "ocn",  "fgm",    "vss",  "vss"),
-    ("xmcc2p", "nfet",      3.3, 6.0,  2, "ocp",  "fgm",    "vss",  "vss"),
-    ("xmcc2n", "nfet",      3.3, 6.0,  2, "ocn",  "fgm",    "vss",  "vss"),
-    ("xmsap",  "pfet_lvt",  8.0, 4.0,  2, "oap",  "vbp",    "vdd",  "vdd"),
-    ("xmsan",  "pfet_lvt",  8.0, 4.0,  2, "oan",  "vbp",    "vdd",  "vdd"),
-    ("xmsbp",  "pfet_lvt",  8.0, 4.0,  2, "obp",  "vbp",    "vdd",  "vdd"),
-    ("xmsbn",  "pfet_lvt",  8.0, 4.0,  2, "obn",  "vbp",    "vdd",  "vdd"),
-    ("xmsc1p", "pfet_lvt",  8.0, 4.0,  2, "ocp",  "vbpc",   "vdd",  "vdd"),
-    ("xmsc1n", "pfet_lvt",  8.0, 4.0,  2, "ocn",  "vbpc",   "vdd",  "vdd"),
-    ("xmsc2p", "pfet_lvt",  8.0, 4.0,  2, "ocp",  "vbpc",   "vdd",  "vdd"),
-    ("xmsc2n", "pfet_lvt",  8.0, 4.0,  2, "ocn",  "vbpc",   "vdd",  "vdd"),
-    ("xmss",   "pfet_lvt", 16.0, 4.0,  4, "vs",   "vbp",    "vdd",  "vdd"),
-    ("xrip",   "nfet_lvt",  1.0, 0.15, 1, "fgip", "fgrst",  "vfgi", "vss"),
-    ("xrin",   "nfet_lvt",  1.0, 0.15, 1, "fgin", "fgrst",  "vfgi", "vss"),
-    ("xripp",  "pfet_lvt",  2.0, 0.35, 1, "fgip", "fgrstb", "vfgi", "vfgi"),
-    ("xrinp",  "pfet_lvt",  2.0, 0.35, 1, "fgin", "fgrstb", "vfgi", "vfgi"),
-    ("xrop",   "nfet_lvt",  2.0, 0.15,  1, "fgop", "fgrst",  "vfgo", "vss"),
-    ("xron",   "nfet_lvt",  2.0, 0.15,  1, "fgon", "fgrst",  "vfgo", "vss"),
-    ("xropp",  "pfet_lvt",  4.0, 0.35,  2, "fgop", "fgrstb", "vfgo", "vfgo"),
-    ("xronp",  "pfet_lvt",  4.0, 0.35,  2, "fgon", "fgrstb", "vfgo", "vfgo"),
-    ("xrm",    "nfet_lvt",  4.0, 0.15,  2, "fgm",  "fgrst",  "vfgm", "vss"),
-    ("xrmp",   "pfet_lvt",  8.0, 0.35,  4, "fgm",  "fgrstb", "vfgm", "vfgm"),
-    ("xkp",    "nfet_lvt", 30.0, 0.15, 6, "inp",  "clamp",  "vcm",  "vss"),
-    ("xkn",    "nfet_lvt", 30.0, 0.15, 6, "inn",  "clamp",  "vcm",  "vss"),
-    ("xks",    "nfet_lvt",  4.0, 0.15, 2, "vs",   "clamp",  "vcm",  "vss"),
-    ("xkpp",   "pfet_lvt",  4.0, 0.35, 2, "inp",  "clampb", "vcm",  "vdd"),
-    ("xkpn",   "pfet_lvt",  4.0, 0.35, 2, "inn",  "clampb", "vcm",  "vdd"),
-]
+# Fingers of the split transistors; sizes, nets and unit counts come from the netlist
+FINGERS = {"xmip": 2, "xmin": 2, "xmsip": 2, "xmsin": 2, "xkp": 6, "xkn": 6, "xks": 2}
 
-# Coupling groups of ip/mudif_intcore.spice: unit side in um, count, top plate, bottom plate
-CAPACITORS = [
-    ("own_p",   1.75, 38, "fgip", "inp"),
-    ("own_n",   1.75, 38, "fgin", "inn"),
-    ("cross_p", 1.75, 38, "fgip", "inn"),
-    ("cross_n", 1.75, 38, "fgin", "inp"),
-    ("q_p",     1.75,  2, "fgip", "inn"),
-    ("q_n",     1.75,  2, "fgin", "inp"),
-    ("ctl_ip",  1.75,  2, "fgip", "vss"),
-    ("ctl_in",  1.75,  2, "fgin", "vss"),
-    ("out_p",   6.0,  20, "fgop", "inp"),
-    ("out_n",   6.0,  20, "fgon", "inn"),
-    ("ctl_op",  1.75,  2, "fgop", "vss"),
-    ("ctl_on",  1.75,  2, "fgon", "vss"),
-    ("cmff",    6.0,  40, "fgm",  "vs"),
-    ("ctl_m",   1.75,  2, "fgm",  "vss"),
-]
+# Device rows. A pair island interleaves two matched devices around their shared source, so two
+# fingers each make it common-centroid; a chain strings devices along one diffusion. gates gives
+# the bus side of the first and second device of each pair, pads the end where each floating-gate
+# bus leaves the row, and straps the side of the node straps.
+ROWS = {
+    "cmff": dict(islands=[("pair", "xmcap", "xmcan"), ("pair", "xmdp", "xmdn"), ("pair", "xmcbp", "xmcbn")],
+                 gates=("up", "up"), straps="down", dummy="vdd", pads={"up": "west"}),
+    "cmffc": dict(islands=[("pair", "xmcc1p", "xmcc1n"), ("pair", "xmcc2p", "xmcc2n")],
+                  gates=("up", "up"), straps="down", dummy="vddc", pads={"up": "east"}),
+    "output": dict(islands=[("pair", "xmoap", "xmoan"), ("pair", "xmosp", "xmosn"), ("pair", "xmobp", "xmobn"),
+                            ("pair", "xmoc1p", "xmoc1n"), ("pair", "xmoc2p", "xmoc2n")],
+                   gates=("up", "down"), straps="up", dummy="vss", pads={"up": "west", "down": "east"}),
+    "input": dict(islands=[("pair", "xmip", "xmin")], gates=("up", "down"), straps="up", dummy="vss",
+                  pads={"up": "west", "down": "east"}),
+    "sources": dict(islands=[("pair", "xmsip", "xmsin"), ("pair", "xkpp", "xkpn")], gates=("down", "down"),
+                    straps="up", dummy="vdd"),
+    "clamps": dict(islands=[("chain", "xkp"), ("chain", "xks"), ("chain", "xkn")], gates=("up",), straps="down"),
+}
 
-# Transistor groups from north to south. A "pair" island interleaves two matched devices
-# (drains at the ends, shared source in between), a "chain" island strings devices along one
-# diffusion. gates gives the bus side of the first and second device of each pair, straps the
-# side of the source and drain straps. A group of two rows splits every device between them,
-# the second row mirrored, so each pair is a cross-coupled quad.
-SOURCES = [("pair", "xmsc1p", "xmsc1n"), ("pair", "xmsap", "xmsan"), ("pair", "xmsip", "xmsin"),
-           ("chain", "xmss"), ("pair", "xmsbp", "xmsbn"), ("pair", "xmsc2p", "xmsc2n"),
-           ("pair", "xkpp", "xkpn")]
-OUTPUTS = [("pair", "xmoap", "xmoan"), ("pair", "xmoc1p", "xmoc1n"), ("pair", "xmosp", "xmosn"),
-           ("pair", "xmoc2p", "xmoc2n"), ("pair", "xmobp", "xmobn")]
-MIRROR = [("pair", "xmcap", "xmcan"), ("pair", "xmcc1p", "xmcc1n"), ("pair", "xmdp", "xmdn"),
-          ("pair", "xmcc2p", "xmcc2n"), ("pair", "xmcbp", "xmcbn")]
-GROUPS = [
-    ("input", "pwell", [
-        dict(islands=[("pair", "xmip", "xmin")], gates=("up", "down"), straps="up", dummy="vss"),
-        dict(islands=[("pair", "xmip", "xmin")], gates=("down", "up"), straps="down", dummy="vss", swap=True)]),
-    ("reset_p", "wells", [
-        dict(islands=[("chain", "xripp", "xrinp"), ("chain", "xropp", "xronp"), ("chain", "xrmp")],
-             gates=("up",), straps="down")]),
-    ("reset_n", "pwell", [
-        dict(islands=[("chain", "xrip", "xrin"), ("chain", "xrop", "xron"), ("chain", "xrm")],
-             gates=("down",), straps="up")]),
-    ("output", "pwell", [
-        dict(islands=OUTPUTS, gates=("up", "down"), straps="up", dummy="vss"),
-        dict(islands=OUTPUTS, gates=("down", "up"), straps="down", dummy="vss", swap=True)]),
-    ("mirror", "pwell", [
-        dict(islands=MIRROR, gates=("down", "down"), straps="up", dummy="vss"),
-        dict(islands=MIRROR, gates=("up", "up"), straps="down", dummy="vss", swap=True)]),
-    ("sources", "nwell", [
-        dict(islands=SOURCES, gates=("up", "up"), straps="down", dummy="vdd"),
-        dict(islands=SOURCES, gates=("up", "up"), straps="down", dummy="vdd", swap=True)]),
-    ("clamps", "pwell", [
-        dict(islands=[("chain", "xkp"), ("chain", "xks"), ("chain", "xkn")], gates=("up",), straps="down")]),
-]
+# Floorplan from north to south: channels of met2 tracks and the rows between them (a tuple of
+# rows sits side by side)
+STACK = ["sense", ("cmff", "cmffc"), "drains", "output", "nodes", "input", "supply", "sources",
+         "controls", "clamps", "bottom"]
 
-# The group whose lower channel carries the bottom-plate nets east, below the arrays, to their trunks
-BRIDGE = "clamps"
+# Coupling arrays, one per floating gate: unit rows, dummy rows at both ends, the channel that the
+# bottom plates drop into, a channel that the array must stay under, and the side of the core.
+# The devices lie on the inner edge, the reset switches on the outer edge.
+ARRAYS = {
+    "fgm": dict(rows=2, dummies=False, channel="sense", side=0),
+    "fgop": dict(rows=3, dummies=True, channel="nodes", side=-1),
+    "fgon": dict(rows=3, dummies=True, channel="nodes", side=1),
+    "fgip": dict(rows=8, dummies=True, channel="bottom", below="nodes", side=-1),
+    "fgin": dict(rows=8, dummies=True, channel="bottom", below="nodes", side=1),
+}
 
-# Capacitor arrays from north to south, east of the floating-gate risers: units per row at most,
-# whether the rows mirror about the middle (with a dummy row at each end), and the groups in the
-# order of the first half of the rows
-ARRAYS = [
-    ("input", 21, True, ["ctl_ip", "own_p", "cross_p", "q_p", "cross_n", "q_n", "own_n", "ctl_in"]),
-    ("output", 10, True, ["ctl_op", "out_p", "out_n", "ctl_on"]),
-    ("mirror", 10, False, ["cmff", "ctl_m"]),
-]
+# Trunks from the inner edge outward: node nets beside the rows, reset nets around the core
+TRUNKS = {-1: ["inp", "vs", "vss"], 1: ["inn", "vdd", "vcm"]}
+PERIPHERY = ["fgrst", "vfgi", "fgrstb", "vfgo", "vss"]
 
 # GDS layers
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
@@ -143,12 +70,16 @@ BUS_GAP, PAD_GAP, BUS_W = 350, 800, 400
 ENDCAP = 130
 STRAP = 260
 ISLAND_GAP = 600
-RING_W, RING_MARGIN, WELL_MARGIN = 410, 600, 500
-WELL_GAP = 2 * (WELL_MARGIN + RING_W + 180) + 1270
-TRACK_W, TRACK_PITCH = 300, 600
+RING_W, RING_MARGIN = 410, 600
+PAD_CONTACT, PAD_STACK, PAD_END = 600, 1400, 2000
+RISE = 900
+TRACK_W, TRACK_PITCH = 300, 900
 TRUNK_W, TRUNK_PITCH = 500, 1500
-RISER_W, RISER_PITCH = 500, 3000
-CAP_GAP, ROW_GAP = 840, 1600
+ZONE_GAP = 2000
+CAP_GAP, CAP_APART = 840, 1500
+ARRAY_MARGIN = 1500
+SPINE_W, BAR_W = 400, 400
+WELL_GAP = 2500
 
 
 def nm(um):
@@ -168,6 +99,52 @@ def spread(lo, hi, size, space):
     return [first + i * (size + space) for i in range(count)]
 
 
+def partner(net):
+    return net[:-1] + {"p": "n", "n": "p"}[net[-1]] if net and net[-1] in "pn" else None
+
+
+def apart(nets):
+    """The nets with another net, or else an empty track (None), between the halves of each pair."""
+    nets = list(dict.fromkeys(nets))
+    pairs = [net for net in nets if net[-1:] == "p" and partner(net) in nets]
+    single = [net for net in nets if net not in pairs and partner(net) not in pairs]
+    order = []
+    for net in pairs:
+        order += [net, single.pop(0) if single else None, partner(net)]
+    return order + single
+
+
+def read_netlist(path):
+    """Transistors and capacitors of the core's subcircuit, and its ports."""
+    transistors, capacitors, ports = {}, [], []
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == CELL
+            ports = words[2:] if inside else ports
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            params = dict(word.split("=") for word in words if "=" in word)
+            nets = [word for word in words[1:] if "=" not in word]
+            model = re.sub(r"^sky130_fd_pr__|_01v8", "", nets.pop())
+            if model.startswith("cap_mim"):
+                capacitors.append((nets[0], nets[1], nm(float(params["w"])), nm(float(params["l"]))))
+            else:
+                transistors[words[0]] = Device(words[0], model, float(params["w"]), float(params["l"]),
+                                               FINGERS.get(words[0], 1), *nets)
+    assert ports and transistors and capacitors, f"{path} holds no {CELL} subcircuit"
+    return transistors, capacitors, ports
+
+
 class Canvas:
     def __init__(self):
         self.shapes = defaultdict(list)
@@ -184,13 +161,8 @@ class Canvas:
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
         """A centred array of square cuts inside the box."""
-        nx = max(1, (x1 - x0 - size) // (size + space) + 1)
-        ny = max(1, (y1 - y0 - size) // (size + space) + 1)
-        sx = x0 + down((x1 - x0 - nx * size - (nx - 1) * space) // 2)
-        sy = y0 + down((y1 - y0 - ny * size - (ny - 1) * space) // 2)
-        for i in range(nx):
-            for j in range(ny):
-                x, y = sx + i * (size + space), sy + j * (size + space)
+        for x in spread(min(x0, x1), max(x0, x1), size, space):
+            for y in spread(min(y0, y1), max(y0, y1), size, space):
                 self.rect(layer, x, y, x + size, y + size)
 
     def write(self, path):
@@ -209,6 +181,27 @@ class Canvas:
         return cell
 
 
+class Mirror:
+    """A canvas seen through x -> origin + sign * x, for parts drawn once for both sides."""
+
+    def __init__(self, canvas, origin, sign):
+        self.canvas, self.origin, self.sign = canvas, origin, sign
+
+    def x(self, x):
+        return self.origin + self.sign * x
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.canvas.rect(layer, self.x(x0), y0, self.x(x1), y1)
+
+    def centred(self, layer, x, y, w, h):
+        self.rect(layer, x - w // 2, y - h // 2, x - w // 2 + w, y - h // 2 + h)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        for x in spread(min(x0, x1), max(x0, x1), size, space):
+            for y in spread(min(y0, y1), max(y0, y1), size, space):
+                self.rect(layer, x, y, x + size, y + size)
+
+
 class Device:
     def __init__(self, name, model, w, l, fingers, drain, gate, source, body):
         self.name, self.model, self.fingers = name, model, fingers
@@ -222,8 +215,8 @@ class Device:
 class Island:
     """One diffusion: nodes[i] lies between fingers[i-1] and fingers[i]; a finger is (device, gate net, bus side)."""
 
-    def __init__(self, width, length, nodes, fingers, well=None):
-        self.w, self.l, self.nodes, self.fingers, self.well = width, length, nodes, fingers, well
+    def __init__(self, width, length, nodes, fingers):
+        self.w, self.l, self.nodes, self.fingers = width, length, nodes, fingers
         self.size = 2 * NODE_END + len(fingers) * length + (len(fingers) - 1) * NODE_MID
 
     def place(self, x0):
@@ -232,387 +225,109 @@ class Island:
         self.columns = [x0 + 60 + CUT // 2] + [x + self.l + GATE_TO_CUT + CUT // 2 for x in self.gates]
 
 
-def pair_island(first, second, per_row, swap, sides):
-    a, b = (second, first) if swap else (first, second)
+def pair_island(first, second, sides):
+    assert first.source == second.source and first.l == second.l and first.w == second.w and first.fingers == second.fingers, \
+        f"{first.name} and {second.name} are not a matched pair"
     order = []
-    for i in range(2 * per_row):
-        order.append(a if not order or (order[-1] is a) != (i % 2 == 1) else b)
+    for i in range(2 * first.fingers):
+        order.append(first if not order or (order[-1] is first) != (i % 2 == 1) else second)
     nodes = [order[0].drain]
     for left, right in zip(order, order[1:]):
         nodes.append(left.drain if left is right else left.source)
     nodes.append(order[-1].drain)
     fingers = [(d, d.gate, sides[0] if d is first else sides[-1]) for d in order]
-    assert first.source == second.source and first.l == second.l and first.w == second.w
     return Island(first.w // first.fingers, first.l, nodes, fingers)
 
 
-def chain_island(devices, per_row, sides):
+def chain_island(devices, sides):
     nodes, fingers = [], []
-    for k, device in enumerate(devices):
-        if not nodes:
-            nodes.append(device.drain)
-            if k + 1 < len(devices) and (device.drain if per_row % 2 == 0 else device.source) not in (devices[k + 1].drain, devices[k + 1].source):
-                nodes[0] = device.source
+    for device in devices:
+        nodes = nodes or [device.drain]
         assert nodes[-1] in (device.drain, device.source), f"{device.name} does not continue the chain"
-        for _ in range(per_row):
+        for _ in range(device.fingers):
             nodes.append(device.source if nodes[-1] == device.drain else device.drain)
             fingers.append((device, device.gate, sides[0]))
     widths = {d.w // d.fingers for d in devices}
     assert len(widths) == 1 and len({d.l for d in devices}) == 1, "a chain needs one finger size"
-    return Island(widths.pop(), devices[0].l, nodes, fingers, well=devices[0].body)
+    return Island(widths.pop(), devices[0].l, nodes, fingers)
 
 
 class Row:
-    def __init__(self, spec, devices, shares, group_kind):
-        self.straps, self.dummy = spec["straps"], spec.get("dummy")
+    """A row of islands in its own tap ring, with dummies at the ends and floating-gate pads."""
+
+    def __init__(self, name, spec, devices, floating):
+        self.name, self.straps, self.dummy = name, spec["straps"], spec.get("dummy")
+        self.pads = spec.get("pads", {})
+        self.floating = floating
         sides = spec["gates"]
         self.islands = []
         for kind, *names in spec["islands"]:
-            members = [devices[name] for name in names]
-            per_row = members[0].fingers // shares[names[0]]
-            assert all(d.fingers % shares[d.name] == 0 for d in members), f"{names}: fingers do not split over the rows"
-            if kind == "pair":
-                self.islands.append(pair_island(*members, per_row, spec.get("swap", False), sides))
-            else:
-                self.islands.append(chain_island(members, per_row, sides))
+            members = [devices.pop(name) for name in names]
+            self.islands.append(pair_island(*members, sides) if kind == "pair" else chain_island(members, sides))
+        members = [d for i in self.islands for d, _, _ in i.fingers]
+        self.pfet = members[0].model.startswith("pfet")
+        self.lvt = members[0].model.endswith("lvt")
+        assert all(d.model == members[0].model for d in members), f"{name}: one model to a row"
+        self.body = members[0].body
+        assert all(d.body == self.body for d in members), f"{name}: one body to a row"
         if self.dummy:
             for end in (0, -1):
                 island = self.islands[end]
                 self.islands.insert(len(self.islands) if end else 0,
                                     Island(island.w, island.l, [self.dummy, self.dummy], [(None, self.dummy, None)]))
-        self.wells = group_kind == "wells"
         self.h = max(i.w for i in self.islands)
         used = {side for i in self.islands for _, _, side in i.fingers if side}
-        assert self.straps not in used or all(net in FLOATING for i in self.islands for _, net, side in i.fingers if side == self.straps), \
-            "a contacted gate bus cannot lie on the strap side"
-        # A bus keeps its distance from dummy gate contacts beside the diffusion, and from the ends of
-        # fingers of another gate, which would otherwise couple to it
-        nets = {side: {net for i in self.islands for _, net, s in i.fingers if s == side} for side in ("up", "down")}
+        self.bus_nets = {side: list(dict.fromkeys(net for i in self.islands for _, net, s in i.fingers if s == side))
+                         for side in ("up", "down")}
+        assert all(net in floating for net in self.bus_nets[self.straps]), f"{name}: a contacted bus on the strap side"
+        assert all(net in floating for side, net in ((s, n) for s in self.pads for n in self.bus_nets[s])), \
+            f"{name}: a pad on a contacted bus"
+        # A floating bus keeps its distance from the fingers of another gate that end beside it
         mixed = len({net for i in self.islands for d, net, _ in i.fingers if d}) > 1
-        self.gap = {side: PAD_GAP if (self.dummy and side == self.straps) or (mixed and nets[side] & FLOATING) else BUS_GAP
+        self.gap = {side: PAD_GAP if (self.dummy and side == self.straps) or (mixed and side in self.pads) else BUS_GAP
                     for side in ("up", "down")}
         pad = 500 if self.dummy else ENDCAP
         self.top = self.h + (self.gap["up"] + BUS_W if "up" in used else (pad if self.straps == "up" else ENDCAP))
         self.bottom = -(self.gap["down"] + BUS_W if "down" in used else (pad if self.straps == "down" else ENDCAP))
-        if self.wells:
-            self.top, self.bottom = self.top + WELL_MARGIN + RING_W, self.bottom - WELL_MARGIN - RING_W
-        self.bus_nets = nets
-        self.floating = any(net in FLOATING for i in self.islands for net in i.nodes + [n for _, n, _ in i.fingers])
+        self.rise = set()
 
-    def channel_nets(self):
-        """{side: nets that reach the channel on that side}."""
-        nets = {"up": [], "down": []}
-        for island in self.islands:
-            nets[self.straps] += island.nodes
-            nets[self.straps] += [island.well] if self.wells else []
-            nets.update({side: nets[side] + [net for _, net, s in island.fingers if s == side and net not in FLOATING]
-                         for side in ("up", "down") if side != self.straps})
-        return {side: list(dict.fromkeys(found)) for side, found in nets.items() if found}
+    def nets(self, side):
+        """Nets that reach the channel on one side."""
+        found = [self.body if self.pfet else "vss"] if side == self.straps else []
+        if side == self.straps:
+            found += [net for i in self.islands for net in i.nodes]
+        found += [net for net in self.bus_nets[side] if net not in self.floating]
+        return list(dict.fromkeys(found))
 
-    def place_x(self, x0):
-        x = x0 + (WELL_MARGIN + RING_W if self.wells else 0)
+    def place(self, x0):
+        """Place the row with its ring's west edge at x0."""
+        x = x0 + RING_W + RING_MARGIN + (PAD_END if self.pads.get("up") == "west" or self.pads.get("down") == "west" else 0)
         for island in self.islands:
             island.place(x)
-            x = island.x1 + (WELL_GAP if self.wells else ISLAND_GAP)
-        self.x0 = x0
-        self.content = self.islands[-1].x1
-        floating = any(net in FLOATING for i in self.islands for _, net, side in i.fingers if side)
-        self.pad = (self.content + 300, self.content + 800) if floating else None
-        self.x1 = (self.pad[1] if floating else self.content) + (WELL_MARGIN + RING_W if self.wells else 0)
+            x = island.x1 + ISLAND_GAP
+        self.content = (self.islands[0].x0, self.islands[-1].x1)
+        east = self.content[1] + (PAD_END if "east" in self.pads.values() else 0)
+        self.x0, self.x1 = x0, east + RING_MARGIN + RING_W
+        self.width = self.x1 - self.x0
+
+    def extent(self):
+        """Heights above and below the diffusion's foot, ring included."""
+        return self.top + RING_MARGIN + RING_W, self.bottom - RING_MARGIN - RING_W
+
+    def pad_x(self, side):
+        """The poly contact and the via stack of a floating-gate pad."""
+        if self.pads[side] == "west":
+            edge = self.content[0]
+            return edge - PAD_CONTACT, edge - PAD_STACK
+        edge = self.content[1]
+        return edge + PAD_CONTACT, edge + PAD_STACK
 
 
-FLOATING = {top for _, _, _, top, _ in CAPACITORS}
-
-
-def build(canvas):
-    # Split every device over the rows of its group
-    devices = {row[0]: Device(*row) for row in DEVICES}
-    groups = []
-    for name, kind, specs in GROUPS:
-        shares = defaultdict(int)
-        for spec in specs:
-            for _, *names in spec["islands"]:
-                for device in names:
-                    shares[device] += 1
-        groups.append((name, kind, [Row(spec, devices, shares, kind) for spec in specs]))
-    placed = {name for _, _, specs in GROUPS for spec in specs for _, *names in spec["islands"] for name in names}
-    assert placed == set(devices), f"devices left out of the floorplan: {sorted(set(devices) - placed)}"
-
-    # Lay out the capacitor rows
-    arrays = [plan_array(*array) for array in ARRAYS]
-    grouped = {name for _, _, _, names in ARRAYS for name in names}
-    assert grouped == {c[0] for c in CAPACITORS}, f"capacitor groups left out of the arrays: {sorted({c[0] for c in CAPACITORS} - grouped)}"
-    east_nets = apart(dict.fromkeys(r["bottom"] for array in arrays for r in array))
-
-    # Give a west trunk to every net that more than one channel carries
-    sites = defaultdict(int)
-    for name, kind, rows in groups:
-        for index, row in enumerate(rows):
-            nets = row.channel_nets()
-            if index == len(rows) - 1 and kind != "wells":
-                assert "down" in nets, "the last row of a group needs a channel below for its ring tie"
-                nets["down"] = list(dict.fromkeys(nets["down"] + [ring_net(kind, rows)]))
-            row.nets = {side: order_tracks(found) for side, found in nets.items()}
-            for found in nets.values():
-                for net in found:
-                    sites[net] += 1
-        if name == BRIDGE:
-            missing = set(east_nets) - set(rows[-1].nets["down"]) - {None}
-            assert not missing, f"the bridge channel lacks {sorted(missing)}"
-    trunks = apart([net for net in sites if sites[net] > 1 and net not in FLOATING])
-    trunk_x = {net: 600 + i * TRUNK_PITCH for i, net in enumerate(trunks) if net}
-    x0 = 600 + len(trunks) * TRUNK_PITCH + 2500
-
-    # Align the groups that hold floating gates on the east, against the risers
-    widths = {}
-    for name, kind, rows in groups:
-        inset = 0 if kind == "wells" else RING_W + RING_MARGIN
-        for row in rows:
-            row.place_x(inset)
-        widths[name] = max(row.x1 for row in rows) + inset
-    x1 = x0 + max(widths.values())
-    for name, kind, rows in groups:
-        inset = 0 if kind == "wells" else RING_W + RING_MARGIN
-        start = x1 - widths[name] if any(row.floating for row in rows) else x0
-        for row in rows:
-            row.place_x(start + inset)
-    # The gates of the northern arrays get the eastern risers, so that few array stubs pass a riser
-    gates = list(dict.fromkeys(r["top"] for array in arrays for r in array if r["top"]))[::-1]
-    riser_x = {net: x1 + 2000 + i * RISER_PITCH for i, net in enumerate(gates)}
-    west = east = max(riser_x.values()) + 2500
-    for array in arrays:
-        east = max(east, place_array(array, west))
-    east_x = {net: east + 2000 + i * TRUNK_PITCH for i, net in enumerate(east_nets) if net}
-
-    # Draw from the north; the arrays go in before the bridge, which must pass below them
-    router = Router(canvas, trunk_x, riser_x, east_x)
-    y, floor = 0, None
-    for name, kind, rows in groups:
-        if name == BRIDGE:
-            floor = 0
-            for array in arrays:
-                print(f"drawing array {array[0]['array']}")
-                floor = draw_array(canvas, router, array, floor) - 2500
-        else:
-            assert floor is None or not any(row.floating for row in rows), "floating-gate groups must lie north of the bridge"
-        print(f"drawing {name}")
-        y = draw_group(canvas, router, kind, rows, y, floor=floor if name == BRIDGE else None) - 1500
-    router.finish()
-    return devices
-
-
-def partner(net):
-    return net[:-1] + {"p": "n", "n": "p"}[net[-1]] if net and net[-1] in "pn" else None
-
-
-def apart(nets):
-    """The nets with one other net, or else an empty slot (None), between the halves of each
-    differential pair: the halves then run alike lengths without facing each other."""
-    nets = list(nets)
-    pairs = [net for net in nets if net[-1:] == "p" and partner(net) in nets]
-    single = [net for net in nets if net not in pairs and partner(net) not in pairs]
-    order = []
-    for net in pairs:
-        order += [net, single.pop(0) if single else None, partner(net)]
-    return order + single
-
-
-def order_tracks(nets):
-    """Keep floating-gate tracks apart: a quiet net or an empty track between any two."""
-    floating = [net for net in apart([net for net in nets if net in FLOATING]) if net]
-    others = apart([net for net in nets if net not in FLOATING])
-    if not floating:
-        return others
-    order = []
-    while floating or others:
-        if floating:
-            order.append(floating.pop(0))
-        if others:
-            order.append(others.pop(0))
-        elif floating:
-            order.append(None)
-    return order
-
-
-def ring_net(kind, rows):
-    return {"pwell": "vss", "nwell": rows[0].dummy or "vdd"}[kind]
-
-
-class Router:
-    """Tracks on met2; trunks on met3 to the west, and east of the arrays for their bottom plates;
-    floating-gate risers on met4 between the transistors and the arrays."""
-
-    def __init__(self, canvas, trunk_x, riser_x, east_x):
-        self.canvas, self.trunk_x, self.riser_x, self.east_x = canvas, trunk_x, riser_x, east_x
-        self.trunk_y = defaultdict(list)
-        self.east_y = defaultdict(list)
-        self.riser_y = defaultdict(list)
-        self.occupied = defaultdict(set)
-        self.labelled = set()
-
-    def track(self, net, y, xs, bridge=False):
-        c = self.canvas
-        if net in FLOATING:
-            self.floating(net, min(xs), y)
-            return
-        west, east = min(xs), max(xs)
-        if bridge and net in self.east_x:
-            east = self.east_x[net]
-            c.centred(VIA2, east, y, 200, 200)
-            self.east_y[net].append(y)
-        if net in self.trunk_x:
-            west = self.trunk_x[net]
-            c.centred(VIA2, west, y, 200, 200)
-            self.trunk_y[net].append(y)
-        else:
-            west = 0
-            if net not in self.labelled:
-                c.label(MET2, net, 200, y)
-                self.labelled.add(net)
-        c.rect(MET2, west - 300, y - TRACK_W // 2, east + 300, y + TRACK_W // 2)
-
-    def plate(self, net, x, y):
-        """A bottom plate: met2 from x east to the net's trunk beyond the arrays."""
-        c = self.canvas
-        east = self.east_x[net]
-        c.rect(MET2, x - 300, y - TRACK_W // 2, east + 300, y + TRACK_W // 2)
-        c.centred(VIA2, east, y, 200, 200)
-        self.east_y[net].append(y)
-
-    def crossed(self, net, x):
-        """The risers that a stub from x to the net's riser reaches."""
-        riser = self.riser_x[net]
-        return [r for r in self.riser_x.values() if min(x, riser) <= r <= max(x, riser)]
-
-    def near(self, net, x, y):
-        """Whether a stub from x at y would come within 0.9 um of another stub on a riser that it reaches."""
-        return any(abs(y - other) < 900 and (other, owner) != (y, net) for r in self.crossed(net, x) for other, owner in self.occupied[r])
-
-    def clear(self, net, x, y):
-        """The highest y at or below y where a stub from x keeps clear of the others."""
-        while self.near(net, x, y):
-            y -= GRID * 20
-        return y
-
-    def floating(self, net, x, y):
-        """A met2 stub from x to the net's riser."""
-        assert not self.near(net, x, y), f"the {net} stub at y = {y / 1000} um runs into another on the risers"
-        for r in self.crossed(net, x):
-            self.occupied[r].add((y, net))
-        riser = self.riser_x[net]
-        c = self.canvas
-        c.rect(MET2, min(x, riser) - 300, y - TRACK_W // 2, max(x, riser) + 300, y + TRACK_W // 2)
-        c.centred(VIA2, riser, y, 200, 200)
-        c.centred(MET3, riser, y, 600, 600)
-        c.centred(VIA3, riser, y, 200, 200)
-        self.riser_y[net].append(y)
-
-    def finish(self):
-        c = self.canvas
-        for trunks, xs, layer in ((self.trunk_y, self.trunk_x, MET3), (self.east_y, self.east_x, MET3), (self.riser_y, self.riser_x, MET4)):
-            for net, ys in trunks.items():
-                x = xs[net]
-                width = RISER_W if layer == MET4 else TRUNK_W
-                c.rect(layer, x - width // 2, min(ys) - 400, x + width // 2, max(ys) + 400)
-                if trunks is not self.east_y:
-                    c.label(layer, net, x, max(ys) + 200)
-
-
-def draw_group(c, router, kind, rows, y_top, floor=None):
-    """Stack the rows of one group below y_top with their channels; return the bottom."""
-    # Stack channels and rows, merging the buses that two rows share
-    straps = {index: [] for index in range(len(rows))}
-    channels = {}
-    y = y_top
-    first, last = rows[0], rows[-1]
-    if "up" in first.nets:
-        y = channel(channels, first.nets["up"], y, 0, "up")
-    ring_top = y - 300
-    y = ring_top - (RING_W + RING_MARGIN if kind != "wells" else 0)
-    placed = []
-    for index, row in enumerate(rows):
-        if index:
-            prev = rows[index - 1]
-            merged = "down" not in prev.nets and "up" not in row.nets and prev.bus_nets["down"] & row.bus_nets["up"]
-            if merged:
-                y += BUS_W
-            else:
-                y -= 600
-                if "down" in prev.nets:
-                    y = channel(channels, prev.nets["down"], y, index - 1, "down") - 300
-                if "up" in row.nets:
-                    y = channel(channels, row.nets["up"], y, index, "up") - 300
-        y0 = y - row.top
-        placed.append(y0)
-        y = y0 + row.bottom
-    ring_bottom = y - (RING_W + RING_MARGIN if kind != "wells" else 0)
-    y = ring_bottom - 300 if floor is None else min(ring_bottom - 300, floor)
-    if "down" in last.nets:
-        y = channel(channels, last.nets["down"], y, len(rows) - 1, "down")
-
-    # Draw the rows, then the ring around them
-    for index, (row, y0) in enumerate(zip(rows, placed)):
-        draw_row(c, router, row, y0, straps[index])
-    if kind != "wells":
-        x0 = min(row.x0 for row in rows) - RING_W - RING_MARGIN
-        x1 = max(row.x1 for row in rows) + RING_MARGIN + RING_W
-        net = ring_net(kind, rows)
-        ring(c, kind, x0, ring_bottom, x1, ring_top, net, straps[len(rows) - 1], "down")
-        if any(d.model.endswith("lvt") for row in rows for i in row.islands for d, _, _ in i.fingers if d):
-            c.rect(LVTN, x0 + RING_W + 300, ring_bottom + RING_W + 300, x1 - RING_W - 300, ring_top - RING_W - 300)
-    # Strap every node to its track and run the tracks out
-    for (index, side), (nets, ys) in channels.items():
-        for net, y_track in zip(nets, ys):
-            if net is None:
-                continue
-            points = [x for x, y_from, s, n in straps[index] if s == side and n == net]
-            for x, y_from, s, n in straps[index]:
-                if s == side and n == net:
-                    end = y_track + 160 if side == "up" else y_track - 160
-                    c.rect(MET1, x - STRAP // 2, y_from, x + STRAP // 2, end)
-                    c.centred(VIA1, x, y_track, 150, 150)
-            if points:
-                router.track(net, y_track, points, bridge=floor is not None and index == len(rows) - 1 and side == "down")
-    return y
-
-
-def channel(channels, nets, y, index, side):
-    """Reserve a channel of tracks below y; return its bottom."""
-    height = len(nets) * TRACK_PITCH + 300
-    ys = [y - 450 - i * TRACK_PITCH for i in range(len(nets))]
-    if side == "up":
-        ys = ys[::-1]
-    channels[index, side] = nets, ys
-    return y - height
-
-
-def ring(c, kind, x0, y0, x1, y1, net, straps, side):
-    """A tap ring with its implant, and for an n-type ring its well; tied to net on the given side."""
-    implant = PSDM if kind == "pwell" else NSDM
-    for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + RING_W), (x0, y1 - RING_W, x1, y1),
-                               (x0, y0, x0 + RING_W, y1), (x1 - RING_W, y0, x1, y1)):
-        c.rect(TAP, bx0, by0, bx1, by1)
-        c.rect(implant, bx0 - 125, by0 - 125, bx1 + 125, by1 + 125)
-        c.rect(LI, bx0 + 40, by0 + 40, bx1 - 40, by1 - 40)
-    for x in range(x0 + 600, x1 - 600, 1000):
-        for y in (y0 + RING_W // 2, y1 - RING_W // 2):
-            c.centred(LICON, x, y, CUT, CUT)
-    for y in range(y0 + 600, y1 - 600, 1000):
-        for x in (x0 + RING_W // 2, x1 - RING_W // 2):
-            c.centred(LICON, x, y, CUT, CUT)
-    if kind == "nwell":
-        c.rect(NWELL, x0 - 180, y0 - 180, x1 + 180, y1 + 180)
-    tie_y = y0 + RING_W // 2 if side == "down" else y1 - RING_W // 2
-    for x in (x0 + 300, x1 - 300):
-        c.centred(MCON, x, tie_y, CUT, CUT)
-        straps.append((x, tie_y + (145 if side == "down" else -145), side, net))
-
-
-def draw_row(c, router, row, y0, straps):
-    nfet = not any(d.model.startswith("pfet") for i in row.islands for d, _, _ in i.fingers if d)
-    implant = NSDM if nfet else PSDM
-    if not row.wells:
-        c.rect(implant, row.islands[0].x0 - 125, y0 - 125, row.content + 125, y0 + row.h + 125)
+def draw_row(c, row, y0):
+    """Draw a placed row with its foot at y0; return its straps as (x, y, side, net) and its pads."""
+    straps, pads = [], []
+    implant = PSDM if row.pfet else NSDM
+    c.rect(implant, row.content[0] - 125, y0 - 125, row.content[1] + 125, y0 + row.h + 125)
     bus = {"up": (y0 + row.h + row.gap["up"], y0 + row.h + row.gap["up"] + BUS_W),
            "down": (y0 - row.gap["down"] - BUS_W, y0 - row.gap["down"])}
     floating = defaultdict(list)
@@ -629,61 +344,75 @@ def draw_row(c, router, row, y0, straps):
             li0, li1 = starts[0] - 80, starts[-1] + CUT + 80
             c.rect(LI, x - CUT // 2, li0, x + CUT // 2, li1)
             c.cuts(MCON, x - CUT // 2, li0, x + CUT // 2, li1, CUT, 190)
-            straps.append((x, li0 - 60 if row.straps == "up" else li1 + 60, row.straps, net))
+            straps.append((x, li0 - 60, li1 + 60, row.straps, net))
 
         # Draw the fingers out to their buses
-        for index, ((device, net, side), x) in enumerate(zip(island.fingers, island.gates)):
+        for (device, net, side), x in zip(island.fingers, island.gates):
             top = bus["up"][1] if side == "up" else yt + ENDCAP
             bottom = bus["down"][0] if side == "down" else yb - ENDCAP
             if device is None:
-                dummy_pad(c, island, x, yb, yt, row.straps, straps)
+                dummy_pad(c, island, x, yb, yt, row.straps)
                 top, bottom = (max(top, yt + 500), bottom) if row.straps == "up" else (top, min(bottom, yb - 500))
             c.rect(POLY, x, bottom, x + island.l, top)
-            if side and net in FLOATING:
-                floating[(side, net)].append(x)
+            if side and net in row.floating:
+                floating[(side, net)].append((x, x + island.l))
 
         # Join runs of one gate net into buses with one contact each
         runs = []
         for (device, net, side), x in zip(island.fingers, island.gates):
-            if side and net not in FLOATING:
+            if side and net not in row.floating:
                 if runs and runs[-1][0] == (side, net) and runs[-1][2] == x - island.l - NODE_MID:
                     runs[-1][2] = x
                 else:
                     runs.append([(side, net), x, x])
         for (side, net), first, last in runs:
             middle = down((first + last + island.l) // 2)
-            x0, x1 = min(first, middle - 205), max(last + island.l, middle + 205)
-            c.rect(POLY, x0, bus[side][0], x1, bus[side][1])
-            gate_contact(c, middle, sum(bus[side]) // 2, side, net, straps)
+            c.rect(POLY, min(first, middle - 205), bus[side][0], max(last + island.l, middle + 205), bus[side][1])
+            gate_contact(c, middle, sum(bus[side]) // 2)
+            straps.append((middle, sum(bus[side]) // 2 - 145, sum(bus[side]) // 2 + 145, side, net))
 
-        if row.wells:
-            c.rect(implant, island.x0 - 125, yb - 125, island.x1 + 125, yt + 125)
-            c.rect(LVTN, island.x0 - 300, y0 + row.bottom + RING_W + 200, island.x1 + 300, y0 + row.top - RING_W - 200)
-            well_ring(c, island, row, y0, straps)
+    # Run each floating-gate bus out to its pad
+    for (side, net), spans in floating.items():
+        contact, stack = row.pad_x(side)
+        yc = sum(bus[side]) // 2
+        c.rect(POLY, min([x0 for x0, _ in spans] + [contact - 250]), bus[side][0],
+               max([x1 for _, x1 in spans] + [contact + 250]), bus[side][1])
+        gate_contact(c, contact, yc)
+        c.centred(MET1, contact, yc, 350, 350)
+        c.centred(VIA1, contact, yc, 150, 150)
+        c.rect(MET2, min(contact, stack) - 175, yc - 175, max(contact, stack) + 175, yc + 175)
+        via_stack(c, stack, yc)
+        pads.append((net, stack, yc))
 
-    # Run each floating-gate bus to its pad at the east end
-    for (side, net), xs in floating.items():
-        px0, px1 = row.pad
-        c.rect(POLY, min(xs), bus[side][0], px1, bus[side][1])
-        xc, yc = (px0 + px1) // 2, sum(bus[side]) // 2
-        c.centred(LICON, xc, yc, CUT, CUT)
-        c.centred(NPC, xc, yc, CUT + 200, CUT + 200)
-        c.centred(LI, xc, yc, 330, 330)
-        c.centred(MCON, xc, yc, CUT, CUT)
-        c.centred(MET1, xc, yc, 350, 350)
-        c.centred(VIA1, xc, yc, 150, 150)
-        c.centred(MET2, xc, yc, 350, 350)
-        router.floating(net, xc, yc)
+    # Draw the ring and its threshold implant
+    top, bottom = row.extent()
+    ring(c, row.pfet, row.x0, y0 + bottom, row.x1, y0 + top, straps, row.straps, row.body if row.pfet else "vss")
+    if row.lvt:
+        c.rect(LVTN, row.x0 + RING_W + 300, y0 + bottom + RING_W + 300, row.x1 - RING_W - 300, y0 + top - RING_W - 300)
+    return straps, pads
 
 
-def dummy_pad(c, island, x, yb, yt, side, straps):
+def gate_contact(c, x, y):
+    c.centred(LICON, x, y, CUT, CUT)
+    c.centred(NPC, x, y, CUT + 200, CUT + 200)
+    c.centred(LI, x, y, 330, 330)
+    c.centred(MCON, x, y, CUT, CUT)
+
+
+def via_stack(c, x, y):
+    """met2 to met4 at one point."""
+    c.centred(MET2, x, y, 400, 400)
+    c.centred(VIA2, x, y, 200, 200)
+    c.centred(MET3, x, y, 600, 600)
+    c.centred(VIA3, x, y, 200, 200)
+    c.centred(MET4, x, y, 600, 600)
+
+
+def dummy_pad(c, island, x, yb, yt, side):
     """Tie a dummy gate to its own node through a poly contact beside the diffusion."""
     xc = x + island.l // 2
     outer = island.columns[0]
-    if side == "up":
-        cy0 = yt + 250
-    else:
-        cy0 = yb - 250 - CUT
+    cy0 = yt + 250 if side == "up" else yb - 250 - CUT
     pad = max(island.l, 330)
     c.rect(POLY, xc - pad // 2, cy0 - 80, xc - pad // 2 + pad, cy0 + CUT + 80)
     c.rect(LICON, xc - CUT // 2, cy0, xc + CUT // 2, cy0 + CUT)
@@ -693,105 +422,436 @@ def dummy_pad(c, island, x, yb, yt, side, straps):
     c.rect(LI, outer - CUT // 2, min(cy0, yb), outer + CUT // 2, max(cy0 + CUT, yt))
 
 
-def gate_contact(c, x, y, side, net, straps):
-    c.centred(LICON, x, y, CUT, CUT)
-    c.centred(NPC, x, y, CUT + 200, CUT + 200)
-    c.centred(LI, x, y, 330, 330)
-    c.centred(MCON, x, y, CUT, CUT)
-    straps.append((x, y - 145 if side == "up" else y + 145, side, net))
+def ring(c, nwell, x0, y0, x1, y1, straps, side, net):
+    """A tap ring with its implant, and for an n-type ring its well; tied to net on the given side."""
+    implant = NSDM if nwell else PSDM
+    for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + RING_W), (x0, y1 - RING_W, x1, y1),
+                               (x0, y0, x0 + RING_W, y1), (x1 - RING_W, y0, x1, y1)):
+        c.rect(TAP, bx0, by0, bx1, by1)
+        c.rect(implant, bx0 - 125, by0 - 125, bx1 + 125, by1 + 125)
+        c.rect(LI, bx0 + 40, by0 + 40, bx1 - 40, by1 - 40)
+    for x in range(x0 + 600, x1 - 600, 1000):
+        for y in (y0 + RING_W // 2, y1 - RING_W // 2):
+            c.centred(LICON, x, y, CUT, CUT)
+    for y in range(y0 + 600, y1 - 600, 1000):
+        for x in (x0 + RING_W // 2, x1 - RING_W // 2):
+            c.centred(LICON, x, y, CUT, CUT)
+    if nwell:
+        c.rect(NWELL, x0 - 180, y0 - 180, x1 + 180, y1 + 180)
+    tie_y = y0 + RING_W // 2 if side == "down" else y1 - RING_W // 2
+    for x in (x0 + 300, x1 - 300) if straps is not None else ():
+        c.centred(MCON, x, tie_y, CUT, CUT)
+        straps.append((x, tie_y - 145, tie_y + 145, side, net))
 
 
-def well_ring(c, island, row, y0, straps):
-    """An n-well of its own for one island, tapped to the island's body net."""
-    x0, x1 = island.x0 - WELL_MARGIN - RING_W, island.x1 + WELL_MARGIN + RING_W
-    yb, yt = y0 + row.bottom, y0 + row.top
-    ring(c, "nwell", x0, yb, x1, yt, island.well, straps, row.straps)
+class Channel:
+    """Horizontal met2 tracks, one a net, below y_top."""
+
+    def __init__(self, nets, y_top):
+        self.nets = nets
+        self.y = {net: y_top - 450 - i * TRACK_PITCH for i, net in enumerate(nets) if net}
+        self.top, self.bottom = y_top, y_top - 300 - len(nets) * TRACK_PITCH
+        self.xs = defaultdict(list)
+
+    def strap(self, c, x, lo, hi, net, rise):
+        """A strap from a contact that spans lo to hi up or down to its track, in met1 or, where
+        another row's straps reach the channel from the other side, rising on met3 from the edge
+        of its own ring."""
+        y = self.y[net]
+        step = 1 if y > hi else -1
+        target = y if not rise else (self.bottom - RISE if step > 0 else self.top + RISE)
+        c.rect(MET1, x - STRAP // 2, min(lo, target - 160), x + STRAP // 2, max(hi, target + 160))
+        c.centred(VIA1, x, target, 150, 150)
+        if rise:
+            c.rect(MET2, x - 185, target - step * 160, x + 185, target + step * 660)
+            c.centred(VIA2, x, target + step * 500, 200, 200)
+            c.rect(MET3, x - 200, target + step * 300, x + 200, y + step * 200)
+            c.centred(VIA2, x, y, 200, 200)
+        self.xs[net].append(x)
+
+    def draw(self, c, labels):
+        for net, xs in self.xs.items():
+            y = self.y[net]
+            c.rect(MET2, min(xs) - 300, y - TRACK_W // 2, max(xs) + 300, y + TRACK_W // 2)
+            if net in labels:
+                c.label(MET2, net, (min(xs) + max(xs)) // 2, y)
+                labels.discard(net)
 
 
-def plan_array(name, per_row, mirror, names):
-    groups = {}
-    for key in names:
-        _, unit, count, top, bottom = next(c for c in CAPACITORS if c[0] == key)
-        entry = groups.setdefault((nm(unit), top, bottom), {"names": [], "count": 0})
-        entry["names"].append(key)
-        entry["count"] += count
-    rows = []
-    if mirror:
-        halves = []
-        for (unit, top, bottom), entry in groups.items():
-            pairs = math.ceil(entry["count"] / (2 * per_row))
-            sizes = [entry["count"] // (2 * pairs) + (i < entry["count"] % (2 * pairs)) for i in range(2 * pairs)]
-            halves.append([(sizes[2 * i], sizes[2 * i + 1], unit, top, bottom) for i in range(pairs)])
-        first = [pair for rounds in zip_longest(halves) for pair in rounds]
-        rows = [(a, u, t, b) for a, _, u, t, b in first] + [(s, u, t, b) for _, s, u, t, b in reversed(first)]
-        # Close the array with a dummy row at each end, its top plate tied to its own bottom plate
-        widest = max(rows, key=lambda row: row[0] * row[1])
-        rows = [(widest[0], widest[1], None, "vss")] + rows + [(widest[0], widest[1], None, "vss")]
-    else:
-        for (unit, top, bottom), entry in groups.items():
-            count = math.ceil(entry["count"] / per_row)
-            rows += [(entry["count"] // count + (i < entry["count"] % count), unit, top, bottom) for i in range(count)]
-    return [dict(array=name, units=n, unit=u, top=t, bottom=b) for n, u, t, b in rows]
+class Array:
+    """Unit capacitors of one floating gate in columns, one bottom-plate net to a column; the top
+    plates join on met4 bars along the columns and a spine across the north end."""
+
+    def __init__(self, gate, spec, capacitors):
+        self.gate, self.dummies, self.side = gate, spec["dummies"], spec["side"]
+        rows = spec["rows"]
+        groups = defaultdict(int)
+        for top, bottom, w, l in capacitors:
+            if top == gate:
+                assert w == l, f"{gate}: a capacitor unit is not square"
+                groups[bottom, w] += 1
+        assert groups, f"{gate} has no coupling capacitors"
+
+        # Deal each bottom-plate net's units into columns. The gate's own node is split around
+        # the other nets, which keeps the groups common-centroid with few edges between nodes.
+        columns = defaultdict(list)
+        for (net, unit), count in groups.items():
+            n = math.ceil(count / rows)
+            columns[net] += [(net, unit, count // n + (i < count % n)) for i in range(n)]
+        nets = sorted(columns, key=lambda net: (-len(columns[net]), net != self.own()))
+        own, others = nets[0], [net for net in nets[1:] if len(columns[net]) > 1]
+        small = [column for net in nets[1:] if net not in others for column in columns[net]]
+        half = len(columns[own]) // 2
+        order = columns[own][:half] + [column for net in others for column in columns[net]] + columns[own][half:] + small
+        self.columns = order
+        self.rows = rows
+        self.pitch = max(unit for _, unit, _ in order) + CAP_GAP
+
+        # Place the columns from the inner edge outward
+        x = ARRAY_MARGIN
+        self.x = []
+        for i, (net, unit, _) in enumerate(order):
+            self.x.append(x)
+            if i + 1 < len(order):
+                x += unit + (CAP_GAP if order[i + 1][0] == net else CAP_APART)
+        self.width = x + order[-1][1] + ARRAY_MARGIN
+        slots = rows + (2 if self.dummies else 0)
+        self.height = slots * self.pitch + 1000
+
+    def own(self):
+        return "inp" if self.gate.endswith("p") else "inn" if self.gate.endswith("n") else None
+
+    def draw(self, c, y_foot, channel):
+        """Draw with the foot of the lowest row at y_foot; return the spine's y."""
+        first = (1 if self.dummies else 0)
+        centre = [y_foot + 500 + (first + r) * self.pitch + self.pitch // 2 for r in range(self.rows)]
+        spine = centre[-1] + self.pitch // 2
+        spans = []
+        for i, ((net, unit, count), x) in enumerate(zip(self.columns, self.x)):
+            xc = x + unit // 2
+
+            # Draw the units and their bars up to the spine
+            for y in centre[:count]:
+                mim_unit(c, xc, y, unit)
+            c.rect(MET4, xc - BAR_W // 2, centre[0], xc + BAR_W // 2, spine)
+            top = centre[count - 1] + unit // 2 + 140
+            bottom = centre[0] - unit // 2 - 140
+
+            # Short the dummies to their own column
+            if self.dummies:
+                for y, step in ((centre[0] - self.pitch, -1), (centre[-1] + self.pitch, 1)):
+                    mim_unit(c, xc, y, unit)
+                    tie = y + step * (unit // 2 + 500)
+                    c.rect(MET4, xc - 150, y, xc + 150, tie)
+                    c.centred(MET4, xc, tie, 400, 400)
+                    c.centred(VIA3, xc, tie, 200, 200)
+                    top, bottom = max(top, tie + 300), min(bottom, tie - 300)
+
+            # Drop the first bottom plate of each run of one net into the channel
+            if i == 0 or self.columns[i - 1][0] != net:
+                bottom = channel.y[net] - 200
+                c.centred(VIA2, xc, channel.y[net], 200, 200)
+                channel.xs[net].append(c.x(xc))
+            c.rect(MET3, x - 140, bottom, x + unit + 140, top)
+            spans.append((bottom, top))
+
+        # Join neighbouring bottom plates of one net
+        for i, ((net, unit, _), x) in enumerate(zip(self.columns, self.x)):
+            if i + 1 < len(self.columns) and self.columns[i + 1][0] == net:
+                c.rect(MET3, x + unit, max(spans[i][0], spans[i + 1][0]), self.x[i + 1], min(spans[i][1], spans[i + 1][1]))
+        c.rect(MET4, 0, spine - SPINE_W // 2, self.width, spine + SPINE_W // 2)
+        self.top = max([top for _, top in spans] + [spine + SPINE_W])
+        return spine
 
 
-def zip_longest(lists):
-    for i in range(max(len(items) for items in lists)):
-        yield [items[i] for items in lists if i < len(items)]
+def mim_unit(c, x, y, unit):
+    """A unit capacitor centred on (x, y) with its top-plate contacts."""
+    c.centred(CAPM, x, y, unit, unit)
+    vias = 2 if unit < 3000 else 3
+    span = (vias - 1) * 400
+    for a in range(vias):
+        for b in range(vias):
+            c.centred(VIA3, x - span // 2 + a * 400, y - span // 2 + b * 400, 200, 200)
+    c.centred(MET4, x, y, span + 400, span + 400)
 
 
-def place_array(rows, x_west):
-    """Centre the rows; each top plate drops to met2 on the west, each bottom plate leaves on the east."""
-    width = max(r["units"] * r["unit"] + (r["units"] - 1) * CAP_GAP for r in rows)
-    middle = x_west + 2100 + down(width // 2)
-    east = x_west
-    for r in rows:
-        span = r["units"] * r["unit"] + (r["units"] - 1) * CAP_GAP
-        r["x0"] = middle - down(span // 2)
-        r["x1"] = r["x0"] + span
-        r["drop"] = x_west + 300
-        east = max(east, r["x1"] + 1000)
-    return east
+class Reset:
+    """A floating gate's reset switch, an nfet and where the gate needs one a pfet in a well on its
+    level, drawn with x growing away from the gate's via stack at x = 0."""
+
+    def __init__(self, gate, devices):
+        switches = [d for d in devices.values() if gate in (d.drain, d.source) and d.gate != gate]
+        nfets = [d for d in switches if d.model.startswith("nfet")]
+        pfets = [d for d in switches if d.model.startswith("pfet")]
+        assert len(nfets) == 1 and len(pfets) <= 1, f"{gate}: no reset switch of one nfet and at most one pfet"
+        for device in switches:
+            devices.pop(device.name)
+        self.gate, self.nfet = gate, nfets[0]
+        self.level = self.nfet.source if self.nfet.drain == gate else self.nfet.drain
+        self.blocks = pfets + nfets
+        for device in pfets:
+            assert self.level in (device.drain, device.source) and device.body == self.level, \
+                f"{gate}: the pfet half does not pass the level in a well of its own"
+        self.x1 = 1000 + 2 * (RING_W + RING_MARGIN) + 2 * NODE_END + max(d.l for d in self.blocks)
+        self.width = self.x1 + 1200
+        heights = [self.block(d) for d in self.blocks]
+        self.above = (heights[0] if pfets else 0) + WELL_GAP // 2
+        self.below = heights[-1] + WELL_GAP // 2
+
+    @staticmethod
+    def block(device):
+        return 2 * (RING_W + RING_MARGIN) + ENDCAP + device.w + BUS_GAP + BUS_W
+
+    def draw(self, c, y_stack):
+        """Draw with the via stack at y_stack; return the pins as {net: (x, y)} in local x."""
+        pins, gate_columns, levels = {}, [], []
+        for device in self.blocks:
+            pfet = device.model.startswith("pfet")
+            bottom = y_stack + WELL_GAP // 2 if pfet else y_stack - WELL_GAP // 2 - self.block(device)
+            top = bottom + self.block(device)
+            x0, x1 = 1000, 1000 + 2 * (RING_W + RING_MARGIN) + 2 * NODE_END + device.l
+            inside = bottom + RING_W + RING_MARGIN
+            yb = inside + (ENDCAP if pfet else BUS_W + BUS_GAP)
+            yt = yb + device.w
+            island = Island(device.w, device.l, [self.gate, self.level], [(device, device.gate, None)])
+            island.place(x0 + RING_W + RING_MARGIN)
+            c.rect(DIFF, island.x0, yb, island.x1, yt)
+            c.rect(PSDM if pfet else NSDM, island.x0 - 125, yb - 125, island.x1 + 125, yt + 125)
+
+            # Contact both nodes
+            starts = spread(yb + 60, yt - 60, CUT, CUT)
+            for x in island.columns:
+                for y in starts:
+                    c.rect(LICON, x - CUT // 2, y, x + CUT // 2, y + CUT)
+                c.rect(LI, x - CUT // 2, starts[0] - 80, x + CUT // 2, starts[-1] + CUT + 80)
+                c.cuts(MCON, x - CUT // 2, starts[0] - 80, x + CUT // 2, starts[-1] + CUT + 80, CUT, 190)
+            gate_columns.append((island.columns[0], starts[0] - 140, starts[-1] + CUT + 140))
+            levels.append((island.columns[1], starts[0] - 140, starts[-1] + CUT + 140))
+
+            # Draw the gate out to its contact, on the side away from the other block
+            gx = island.gates[0] + device.l // 2
+            pad = (yt + BUS_GAP, yt + BUS_GAP + BUS_W) if pfet else (yb - BUS_GAP - BUS_W, yb - BUS_GAP)
+            c.rect(POLY, island.gates[0], min(yb - ENDCAP, pad[0]), island.gates[0] + device.l, max(yt + ENDCAP, pad[1]))
+            c.rect(POLY, gx - 205, pad[0], gx + 205, pad[1])
+            gate_contact(c, gx, sum(pad) // 2)
+            c.centred(MET1, gx, sum(pad) // 2, 350, 350)
+            pins[device.gate] = (gx, sum(pad) // 2)
+
+            # Draw the ring: an n-well on the level for the pfet, a tap tied to vss for the nfet
+            ring(c, pfet, x0, bottom, x1, top, None, "down", None)
+            c.rect(LVTN, x0 + RING_W + 300, bottom + RING_W + 300, x1 - RING_W - 300, top - RING_W - 300)
+            if pfet:
+                c.centred(MCON, island.columns[1], bottom + RING_W // 2, CUT, CUT)
+                levels.append((island.columns[1], bottom, bottom + RING_W))
+            else:
+                c.centred(MCON, x1 - RING_W // 2, bottom + RING_W // 2, CUT, CUT)
+                c.centred(MET1, x1 - RING_W // 2, bottom + RING_W // 2, 350, 350)
+                pins["vss"] = (x1 - RING_W // 2, bottom + RING_W // 2)
+
+        # Join the gate's nodes and run them to the via stack
+        x_gate = gate_columns[0][0]
+        c.rect(MET1, x_gate - STRAP // 2, min(lo for _, lo, _ in gate_columns), x_gate + STRAP // 2,
+               max(hi for _, _, hi in gate_columns))
+        c.rect(MET1, 400, y_stack - 175, x_gate + STRAP // 2, y_stack + 175)
+        c.centred(VIA1, 550, y_stack, 150, 150)
+        c.rect(MET2, 0, y_stack - 175, 725, y_stack + 175)
+        via_stack(c, 0, y_stack)
+
+        # Join the level's nodes and the well on a jog below the stack
+        jog = y_stack - 700
+        for x, lo, hi in levels:
+            c.rect(MET1, x - STRAP // 2, min(lo, jog), x + STRAP // 2, max(hi, jog))
+        pin = self.x1 + 500
+        c.rect(MET1, min(x for x, _, _ in levels) - STRAP // 2, jog - 130, pin + 175, jog + 130)
+        c.centred(MET1, pin, jog, 350, 350)
+        pins[self.level] = (pin, jog)
+        return pins
 
 
-def draw_array(c, router, rows, y_top):
-    """Rows of unit capacitors, stacked below y_top; return the bottom."""
-    y = y_top
-    for r in rows:
-        u = r["unit"]
-        yc = y - u // 2 - 140
-        if r["top"]:
-            yc = router.clear(r["top"], r["drop"], yc)
+def element(item):
+    """The rows of a stack element, or none for a channel."""
+    return item if isinstance(item, tuple) else (item,) if item in ROWS else ()
 
-        # Draw the units with their top-plate contacts
-        vias = 2 if u < 3000 else 3
-        span = (vias - 1) * 400
-        for i in range(r["units"]):
-            x = r["x0"] + i * (u + CAP_GAP)
-            c.rect(CAPM, x, yc - u // 2, x + u, yc - u // 2 + u)
-            for a in range(vias):
-                for b in range(vias):
-                    c.centred(VIA3, x + u // 2 - span // 2 + a * 400, yc - span // 2 + b * 400, 200, 200)
-            c.centred(MET4, x + u // 2, yc, span + 400, span + 400)
 
-        # Run the bottom plate east and the top plate west
-        tie = r["x1"] + 550
-        c.rect(MET3, r["x0"] - 140, yc - u // 2 - 140, r["x1"] + 1000, yc - u // 2 + u + 140)
-        c.centred(VIA2, tie, yc, 200, 200)
-        router.plate(r["bottom"], tie, yc)
-        last = r["x0"] + (r["units"] - 1) * (u + CAP_GAP) + u // 2
-        if r["top"] is None:
-            c.rect(MET4, r["x0"] + u // 2, yc - 150, tie + 200, yc + 150)
-            c.centred(MET4, tie, yc, 400, 400)
-            c.centred(VIA3, tie, yc, 200, 200)
+def stack(rows, channel_nets, extra):
+    """The top of each channel and the foot of each row element, from the north."""
+    y, tops, feet = 0, {}, {}
+    for item in STACK:
+        y -= extra.get(item, 0)
+        if not element(item):
+            tops[item] = y
+            y -= 300 + len(channel_nets[item]) * TRACK_PITCH
         else:
-            c.rect(MET4, r["drop"] - 300, yc - 150, last, yc + 150)
-            c.centred(MET4, r["drop"], yc, 600, 600)
-            c.centred(VIA3, r["drop"], yc, 200, 200)
-            c.centred(MET3, r["drop"], yc, 600, 600)
-            c.centred(VIA2, r["drop"], yc, 200, 200)
-            router.floating(r["top"], r["drop"], yc)
-        y = yc - u // 2 - 140 - ROW_GAP + 280
-    return y
+            group = [rows[name] for name in element(item)]
+            feet[item] = y - 300 - max(row.extent()[0] for row in group)
+            y = feet[item] + min(row.extent()[1] for row in group) - 300
+    return tops, feet
+
+
+def build(c):
+    devices, capacitors, ports = read_netlist(NETLIST)
+    floating = set(ARRAYS)
+    assert {top for top, _, _, _ in capacitors} <= floating, "a capacitor's top plate is on no listed floating gate"
+    resets = {gate: Reset(gate, devices) for gate in ARRAYS}
+    rows = {name: Row(name, spec, devices, floating) for name, spec in ROWS.items()}
+    assert not devices, f"devices left out of the floorplan: {sorted(devices)}"
+    arrays = {gate: Array(gate, spec, capacitors) for gate, spec in ARRAYS.items()}
+
+    # Centre each element of the stack, rows side by side
+    for item in STACK:
+        if element(item):
+            group = [rows[name] for name in element(item)]
+            for row in group:
+                row.place(0)
+            x = -(sum(row.width for row in group) + WELL_GAP * (len(group) - 1)) // 2
+            for row in group:
+                row.place(down(x))
+                x = row.x1 + WELL_GAP
+    core = max(max(-row.x0, row.x1) for row in rows.values())
+
+    # Gather each channel's nets from the rows and arrays that reach it
+    channel_nets = {}
+    for index, item in enumerate(STACK):
+        if element(item):
+            continue
+        above = [rows[name] for name in element(STACK[index - 1])] if index > 0 else []
+        below = [rows[name] for name in element(STACK[index + 1])] if index + 1 < len(STACK) else []
+        nets = [net for row in above for net in row.nets("down")] + [net for row in below for net in row.nets("up")]
+        nets += [net for gate, spec in ARRAYS.items() if spec["channel"] == item for net, _, _ in arrays[gate].columns]
+        channel_nets[item] = apart(nets)
+        if any(row.nets("down") for row in above):
+            for row in below:
+                row.rise.add("up")
+
+    # Stack the channels and rows, with room for the arrays that lie between two channels
+    extra = {}
+    while True:
+        tops, feet = stack(rows, channel_nets, extra)
+        short = {}
+        for gate, spec in ARRAYS.items():
+            if "below" in spec:
+                limit = tops[spec["below"]] - 300 - len(channel_nets[spec["below"]]) * TRACK_PITCH
+                room = limit - tops[spec["channel"]] - 700 - arrays[gate].height - 1000
+                if room < 0:
+                    short[spec["channel"]] = max(short.get(spec["channel"], 0), -room)
+        if not short:
+            break
+        for name, length in short.items():
+            extra[name] = extra.get(name, 0) + down(length + GRID - 1)
+    channels = {name: Channel(channel_nets[name], tops[name]) for name in channel_nets}
+
+    # Draw the rows and strap them to their channels
+    pads = []
+    for index, item in enumerate(STACK):
+        for name in element(item):
+            row = rows[name]
+            straps, found = draw_row(c, row, feet[item])
+            pads += found
+            print(f"drawing {name}: {row.width / 1000:.1f} um wide")
+            for x, lo, hi, side, net in straps:
+                channel = channels[STACK[index - 1] if side == "up" else STACK[index + 1]]
+                channel.strap(c, x, lo, hi, net, side in row.rise)
+
+    # Run the trunks of the nets that more than one channel holds
+    zone = {s: [s * (core + ZONE_GAP + i * TRUNK_PITCH) for i in range(len(nets))] for s, nets in TRUNKS.items()}
+    held = defaultdict(list)
+    for name, channel in channels.items():
+        for net in channel.y:
+            held[net].append(channel)
+    for s, nets in TRUNKS.items():
+        for net, x in zip(nets, zone[s]):
+            ys = [channel.y[net] for channel in held[net]]
+            for channel in held[net]:
+                c.centred(VIA2, x, channel.y[net], 200, 200)
+                channel.xs[net].append(x)
+            c.rect(MET3, x - TRUNK_W // 2, min(ys) - 300, x + TRUNK_W // 2, max(ys) + 300)
+    trunked = {net for nets in TRUNKS.values() for net in nets}
+    assert all(len(found) == 1 or net in trunked for net, found in held.items()), "a net in two channels has no trunk"
+
+    # Draw the side arrays beside their rows and the middle one above its channel
+    inner = core + ZONE_GAP + max(len(nets) for nets in TRUNKS.values()) * TRUNK_PITCH
+    spines, frames, tops_of = {}, {}, []
+    for gate, array in arrays.items():
+        s = array.side
+        frames[gate] = Mirror(c, s * inner if s else -array.width // 2, s or 1)
+        channel = channels[ARRAYS[gate]["channel"]]
+        print(f"drawing array {gate}: {len(array.columns)} columns of {array.rows}")
+        spines[gate] = array.draw(frames[gate], channel.top + 700, channel)
+        if s:
+            tops_of.append(array.top)
+
+    # Join each row's floating-gate pad to its array's spine
+    for gate, x, y in pads:
+        array, frame, spine = arrays[gate], frames[gate], spines[gate]
+        if array.side:
+            leg = frame.x(0)
+        else:
+            leg = x
+            edge = frame.x(0)
+            assert (x < 0 and x + 300 < edge + ARRAY_MARGIN - 600) or (x > 0 and x - 300 > frame.x(array.width) - ARRAY_MARGIN + 600), \
+                f"the {gate} leg at {x / 1000} um runs into its array"
+            c.rect(MET4, min(x, edge) - 300, spine - SPINE_W // 2, max(x, frame.x(array.width)) + 300, spine + SPINE_W // 2)
+        c.rect(MET4, min(x, leg) - 300, y - 300, max(x, leg) + 300, y + 300)
+        c.rect(MET4, leg - 300, min(y, spine) - 300, leg + 300, max(y, spine) + 300)
+
+    # Put each reset switch on its array's outer edge, the middle one above the side arrays
+    pins, reach = [], 0
+    for gate, reset in resets.items():
+        array, frame, spine = arrays[gate], frames[gate], spines[gate]
+        if array.side:
+            y = spine
+            if "below" in ARRAYS[gate]:
+                y = min(y, channels[ARRAYS[gate]["below"]].bottom - 1000 - reset.above)
+            frame.rect(MET4, array.width - 800, min(y, spine) - 300, array.width - 200, max(y, spine) + 300)
+            frame.rect(MET4, array.width - 800, y - 300, array.width + 1000, y + 300)
+            local = Mirror(c, frame.x(array.width + 1000), array.side)
+        else:
+            y = max(tops_of) + 1000 + reset.below
+            west = min(x for g, x, _ in pads if g == gate)
+            c.rect(MET4, west - 1300, y - 300, west + 300, y + 300)
+            c.rect(MET4, west - 300, spines[gate], west + 300, y + 300)
+            local = Mirror(c, west - 1000, -1)
+        print(f"drawing reset of {gate}")
+        for net, (x, y_pin) in reset.draw(local, y).items():
+            pins.append((net, local.x(x), y_pin, local.sign))
+        tops_of.append(y + reset.above)
+        reach = max(reach, abs(local.x(reset.width)))
+
+    # Run the reset nets to trunks around the core, joined across its north side
+    north = max(tops_of) + 1500
+    ring_x = {net: reach + ZONE_GAP + i * TRUNK_PITCH for i, net in enumerate(PERIPHERY)}
+    lowest = defaultdict(lambda: north)
+    for net, x, y, s in pins:
+        c.centred(VIA1, x, y, 150, 150)
+        if net in ring_x:
+            end = s * ring_x[net]
+            c.centred(VIA2, end, y, 200, 200)
+            lowest[net] = min(lowest[net], y)
+        else:
+            end = x + s * 3000
+            c.label(MET2, net, end, y)
+            ports.remove(net)
+        c.rect(MET2, min(x, end) - 300, y - TRACK_W // 2, max(x, end) + 300, y + TRACK_W // 2)
+    bottom = channels[STACK[-1]]
+    for s in (-1, 1):
+        x = s * ring_x["vss"]
+        c.centred(VIA2, x, bottom.y["vss"], 200, 200)
+        bottom.xs["vss"].append(x)
+        lowest["vss"] = min(lowest["vss"], bottom.y["vss"])
+    for i, (net, x) in enumerate(ring_x.items()):
+        y = north + i * TRUNK_PITCH
+        c.rect(MET3, -x - TRUNK_W // 2, y - TRUNK_W // 2, x + TRUNK_W // 2, y + TRUNK_W // 2)
+        for s in (-1, 1):
+            c.rect(MET3, s * x - TRUNK_W // 2, lowest[net] - 300, s * x + TRUNK_W // 2, y + TRUNK_W // 2)
+        if net in ports:
+            c.label(MET3, net, 0, y)
+            ports.remove(net)
+
+    # Draw the tracks and label the ports on them
+    labels = set(ports)
+    for channel in channels.values():
+        channel.draw(c, labels)
+    assert not labels, f"ports with no label: {sorted(labels)}"
 
 
 def main():
