@@ -31,7 +31,13 @@ def main():
     print(f"f3db_mhz = {f3db / 1e6:.4f}")
     print(f"ripple_db = {measure.worst([ripple for _, ripple in results], 'max'):.4f}")
 
-    untrimmed, _ = trimsearch.response("untrimmed", trimsearch.SEARCH_UA, trimsearch.FIRST_CODE)
+    # Reuse the search's own run where the corner is the search's conditions
+    here = (float(os.environ.get("SIGNOFF_TEMP", "nan")), float(os.environ.get("SIGNOFF_VDD", "nan")))
+    same = here == (trimsearch.CONDITIONS.temp, trimsearch.CONDITIONS.vdd)
+    if same and trimsearch.FIRST_CODE in trimsearch.SEARCHED:
+        untrimmed = trimsearch.SEARCHED[trimsearch.FIRST_CODE]
+    else:
+        untrimmed, _ = trimsearch.response("untrimmed", trimsearch.SEARCH_UA, trimsearch.FIRST_CODE)
     print(f"untrimmed_mhz = {untrimmed / 1e6:.4f}")
 
 

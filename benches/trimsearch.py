@@ -184,6 +184,10 @@ def forced_code():
     return code
 
 
+# The cutoff of each code that the last search simulated, in Hz
+SEARCHED = {}
+
+
 def search():
     """Search the code at 27 C and 1.5 V, print what it found, and return the code."""
     forced = forced_code()
@@ -197,6 +201,8 @@ def search():
         return response(f"search_code{code}", SEARCH_UA, code, CONDITIONS)[0]
 
     code, found = find_code(cutoff, first_step)
+    SEARCHED.clear()
+    SEARCHED.update(found)
     for simulated, hertz in sorted(found.items()):
         print(f"search_code{simulated}_mhz = {hertz / 1e6:.4f}")
     print(f"code = {code}")
