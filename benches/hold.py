@@ -42,7 +42,7 @@ def circuit(code):
         "trim0 trim1 trim2 mudif_drv",
         "xbias vdd 0 en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vnd vbpi2 vfgi1 vfgi2 vfgo vfgmp vcm vcm "
         "mudif_bias",
-        "xcm vdd 0 en enb fgrst fgrstb clamp clampb vfgmp vnd p n vbpi1 mudif_cmloop",
+        "xcm vdd 0 en enb fgrst fgrstb clamp vfgmp vnd p n vbpi1 mudif_cmloop",
         "* pairs A and B both end on the own node, so the integrator is lossy and holds a DC point",
         "xint vdd 0 p n p n p n vbpi1 vfgi1 vfgo vfgmp vcm fgrst fgrstb clamp clampb mudif_int1",
         f"ipd 0 p dc {PHOTO_UA}u",

@@ -84,7 +84,7 @@ def channel(code, awake, broken, reset=False, photo_ua=PHOTO_UA, common=False):
         "xdrv vdd 0 bias_en_in fg_rst_in clamp_in trim0_in trim1_in trim2_in en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 mudif_drv",
         f"xbias vdd 0 en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vnd vbpi2 vfgi1 vfgi2 vfgo vfgmp vcm "
         f"{'vcmsense' if broken else 'vcm'} mudif_bias",
-        f"xcm vdd 0 en enb fgrst fgrstb clamp clampb vfgmp vnd inp inn {'vbpi1x' if common else 'vbpi1'} mudif_cmloop",
+        f"xcm vdd 0 en enb fgrst fgrstb clamp vfgmp vnd inp inn {'vbpi1x' if common else 'vbpi1'} mudif_cmloop",
         f"xint1 vdd 0 inp inn {a1p} {a1n} {b1p} {b1n} vbpi1 vfgi1 {levels} mudif_int1",
         f"xint2 vdd 0 p2 n2 {a2p} {a2n} {b2p} {b2n} vbpi2 vfgi2 {levels} mudif_int2",
         f"xint3 vdd 0 p3 n3 {a3p} {a3n} {b3p} {b3n} outn outp vbpi2 vfgi2 {levels} mudif_int3",

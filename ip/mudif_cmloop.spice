@@ -1,5 +1,5 @@
 * MUDIF input common-mode loop
-.subckt mudif_cmloop vdd vss en enb fgrst fgrstb clamp clampb vfgmp vbn inp inn vbpi
+.subckt mudif_cmloop vdd vss en enb fgrst fgrstb clamp vfgmp vbn inp inn vbpi
 
 * common-mode sense, a floating gate coupled alike to both nodes
 xcsp1 fgc inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sense unit
@@ -75,13 +75,7 @@ xx2 vbpi o1 xf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xx3 vbpi o1 xf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
 xx4 vbpi o1 xf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, 2 uA dark
 xxf xf en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ foot of the four units, off asleep while o1 sits at vdd
-xd vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA at 2 uA/um, the density of vfgmp and the sources
-
-* vbpi on vfgmp while clamp is high
-* vfgmp is a pfet diode at the sources' density with boosts in reset, so vbpi comes down from
-* vdd in time and leaves the switch at the value that the held second stage also gives.
-xhv vbpi clamp vfgmp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half, 0.3 to 0.7 V
-xhvp vbpi clampb vfgmp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half, near vdd at wake
+xd vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA at 2 uA/um, the sources' density
 
 * Miller compensation across the second stage
 xcc vbpi o1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, about 1.2 MHz crossing
