@@ -13,11 +13,24 @@ HOLD_S = 100e-6
 NOISE_BAND = (1e4, 5e6)
 NODES = ("1", "2", "3", "out")
 
+# A bend term's powers are taken over these four voltages of its port, each in half-circuit
+# units: the own node's differential half (v_p - v_n) / 2 and common mode (v_p + v_n) / 2, and
+# the same two of the port's own nets (its drains, or the node again for the node port)
+BEND_VARIABLES = ("node_h", "node_c", "drain_h", "drain_c")
+
+# Harmonic balance: samples a period, harmonics kept, and the fixed-point iteration's limits
+BALANCE_SAMPLES = 256
+BALANCE_HARMONICS = 15
+BALANCE_TOLERANCE = 1e-10
+BALANCE_ITERATIONS = 200
+
 # Cutoff over the 0.5 dB ripple edge of the third-order Chebyshev
 CHEBYSHEV_EDGE_RATIO = 1.16748
 
 # The half circuit carries half the differential quantities: a photocurrent I into inp puts
 # I/2 into node 1's half and takes the output as twice the half's voltage, so Z = X[out, 1].
+# The common-mode half carries (v_p + v_n) / 2 and (i_p + i_n) / 2, so a photocurrent I into
+# inp alone puts I/2 into both halves of node 1.
 
 
 class ModelError(ValueError):
@@ -38,6 +51,16 @@ class Port:
 
 
 @dataclass
+class Bend:
+    """One term of a port's static current beyond its linear part: the product of the port's
+    four voltages (BEND_VARIABLES) raised to powers, times a coefficient for the current's
+    differential half (h) and one for its common mode (c), both drawn into the block."""
+    powers: tuple
+    h: float
+    c: float = 0.0
+
+
+@dataclass
 class Integrator:
     """One integrator as a port admittance Y = G + sC per side, its first port its own node.
 
@@ -47,6 +70,16 @@ class Integrator:
     port also has the static current beyond its linear term against its own node's voltage
     (coefficients of v^2, v^3 and on, in A per V^n of differential voltage), its short-circuit
     noise density, and the integrator's floating gates (leakage, capacitance).
+
+    Measured integrators also carry bends, each port's static terms in its own node's and its
+    own nets' differential and common-mode voltages with the CMFF mirror held still, and
+    admittance, the full port admittance at each of the channel's admittance frequencies with
+    the ports' differential halves first and their common modes after, shape (f, 2 ports,
+    2 ports). The mirror's part is sense, the static terms of the current that the sense copies
+    draw from the CMFF sense node (in c, against the node's two voltages), and sense_transfer,
+    the ports' currents (halves, then common modes) per ampere drawn from that node, shape
+    (f, 2 ports). At DC the transfer cancels the output devices' own common-mode bends; at the
+    harmonics it lets part of them through.
     """
     name: str
     ports: list
@@ -55,6 +88,10 @@ class Integrator:
     shapes: list = field(default_factory=list)
     noise: list = field(default_factory=list)
     gates: dict = field(default_factory=dict)
+    bends: list = field(default_factory=list)
+    admittance: object = None
+    sense: list = field(default_factory=list)
+    sense_transfer: object = None
 
     @property
     def node(self):
@@ -74,9 +111,12 @@ class Integrator:
 
 @dataclass
 class Load:
+    """The load's differential conductance and capacitance per side, its noise, and its
+    admittance table in differential half and common mode, shape (f, 2, 2)."""
     g_load: float
     c_load: float
     noise: list = field(default_factory=list)
+    admittance: object = None
 
 
 @dataclass
@@ -86,6 +126,7 @@ class Channel:
     photodiode_f: float = PHOTODIODE_F
     temperature_c: float = 27.0
     noise_hz: list = field(default_factory=list)
+    admittance_hz: list = field(default_factory=list)
 
     # Linear equations
 
@@ -110,14 +151,17 @@ class Channel:
         return conductance, capacitance
 
     def transfers(self, frequency):
-        """X(f) = (G + j w C)^-1 at each frequency, shape (f, 4, 4)."""
-        conductance, capacitance = self.matrices()
-        omega = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-        return np.linalg.inv(conductance[None] + omega[:, None, None] * capacitance[None])
+        """X(f), the inverse of the node admittance at each frequency (system_admittances),
+        shape (f, 4, 4), or (f, 8, 8) with the common modes."""
+        return np.linalg.inv(self.system_admittances(frequency))
 
     def transimpedance(self, frequency):
-        """Differential output volts per ampere of photocurrent into inp."""
-        return self.transfers(frequency)[:, 3, 0]
+        """Differential output volts per ampere of photocurrent into inp, which puts half of
+        it into node 1's differential half and, where modelled, half into its common mode."""
+        transfers = self.transfers(frequency)
+        if transfers.shape[-1] > len(NODES):
+            return transfers[:, 3, 0] + transfers[:, 3, len(NODES)]
+        return transfers[:, 3, 0]
 
     def dc_transimpedance(self):
         return float(self.transimpedance([0.0])[0].real)
@@ -125,11 +169,13 @@ class Channel:
     def cutoff_hz(self, low=1e3, high=1e9):
         """The first frequency where |Z| falls 3 dB below its DC value."""
         target = abs(self.dc_transimpedance()) / math.sqrt(2.0)
+        if self.has_common_mode:
+            high = min(high, self.admittance_hz[-1])
         grid = np.logspace(math.log10(low), math.log10(high), 2000)
         excess = np.abs(self.transimpedance(grid)) - target
         below = np.flatnonzero(excess <= 0)
         if not below.size or below[0] == 0:
-            raise ModelError("the model's gain never falls 3 dB inside 1 kHz to 1 GHz")
+            raise ModelError(f"the model's gain never falls 3 dB inside {low:g} to {high:g} Hz")
         k = below[0]
         return float(optimize.brentq(lambda f: abs(self.transimpedance([f])[0]) - target, grid[k - 1], grid[k]))
 
@@ -152,7 +198,7 @@ class Channel:
             raise ModelError("no noise frequencies")
         index = {node: k for k, node in enumerate(NODES)}
         transfers = self.transfers(frequency)
-        signal = np.abs(transfers[:, 3, 0]) ** 2
+        signal = np.abs(self.transimpedance(frequency)) ** 2
         power = {node: np.zeros_like(frequency) for node in NODES}
 
         def add(node, density):
@@ -191,48 +237,217 @@ class Channel:
 
     # Large signal
 
-    def harmonics(self, amplitude_a, frequency_hz, periods=14, kept=8, samples=256, count=9):
-        """Amplitudes of the differential output's harmonics 1 to count for a sine of
-        differential photocurrent, with every port's static current beyond its linear term."""
-        conductance, capacitance = self.matrices()
-        try:
-            inverse_c = np.linalg.inv(capacitance)
-        except np.linalg.LinAlgError:
-            raise ModelError("every node needs capacitance for the large-signal run") from None
+    @property
+    def has_common_mode(self):
+        """True when every block carries its admittance table, so the common mode is modelled."""
+        return bool(self.admittance_hz) and self.load.admittance is not None and all(
+            integrator.admittance is not None for integrator in self.integrators)
+
+    def system_admittance(self, frequency):
+        return self.system_admittances([frequency])[0]
+
+    def system_admittances(self, frequencies):
+        """The node admittance at each frequency, shape (f, 4, 4) of the differential halves of
+        nodes 1, 2, 3 and out, or (f, 8, 8) with their common modes after them where every
+        block has its tables.
+
+        A crossed port turns its differential half round but not its common mode. Below the
+        lowest table frequency the conductance is held and the susceptance scaled with frequency.
+        """
+        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+        omega = 2j * math.pi * frequencies[:, None, None]
+        if not self.has_common_mode:
+            conductance, capacitance = self.matrices()
+            return conductance[None] + omega * capacitance[None]
+        size = len(NODES)
         index = {node: k for k, node in enumerate(NODES)}
-        omega = 2 * math.pi * frequency_hz
-        terms = []
+        system = np.zeros((frequencies.size, 2 * size, 2 * size), dtype=complex)
         for integrator in self.integrators:
-            source = index[integrator.node]
-            for port, shape in zip(integrator.ports, integrator.shapes):
-                if shape:
-                    terms.append((index[port.node], source, port.sign, shape))
+            table = _tables_at(self.admittance_hz, integrator.admittance, frequencies, integrator.name)
+            count = len(integrator.ports)
+            rows = [index[port.node] for port in integrator.ports] + [size + index[port.node] for port in integrator.ports]
+            signs = [port.sign for port in integrator.ports] + [1.0] * count
+            for i in range(2 * count):
+                for j in range(2 * count):
+                    system[:, rows[i], rows[j]] += signs[i] * signs[j] * table[:, i, j]
+        load = _tables_at(self.admittance_hz, self.load.admittance, frequencies, "load")
+        out = (index["out"], size + index["out"])
+        for i in range(2):
+            for j in range(2):
+                system[:, out[i], out[j]] += load[:, i, j]
+        for row in (index["1"], size + index["1"]):
+            system[:, row, row] += omega[:, 0, 0] * self.photodiode_f
+        return system
 
-        # A port draws f(v_d) beyond its linear term, f(2 v) / 2 on the half circuit
-        def bend(shape, volts):
-            return sum(coefficient * (2 * volts) ** (power + 2) for power, coefficient in enumerate(shape)) / 2
+    def _bend_currents(self, volts):
+        """The static currents beyond the linear terms, drawn from each node, for node voltages
+        volts of shape (variables, samples): differential halves, then common modes if modelled."""
+        size = len(NODES)
+        index = {node: k for k, node in enumerate(NODES)}
+        common = volts.shape[0] == 2 * size
+        zero = np.zeros(volts.shape[1])
+        current = np.zeros_like(volts)
+        for integrator in self.integrators:
+            own = index[integrator.node]
+            node_h = volts[own]
+            node_c = volts[size + own] if common else zero
+            for k, port in enumerate(integrator.ports):
+                where = index[port.node]
+                if k < len(integrator.shapes) and integrator.shapes[k]:
+                    # A port draws f(v_d) beyond its linear term, f(2 v) / 2 on the half circuit
+                    bend = sum(coefficient * (2 * node_h) ** (power + 2)
+                               for power, coefficient in enumerate(integrator.shapes[k])) / 2
+                    current[where] += port.sign * bend
+                if k >= len(integrator.bends) or not integrator.bends[k]:
+                    continue
+                values = (node_h, node_c, port.sign * volts[where], volts[size + where] if common else zero)
+                for term in integrator.bends[k]:
+                    product = np.ones_like(node_h)
+                    for value, power in zip(values, term.powers):
+                        if power:
+                            product = product * value ** power
+                    current[where] += port.sign * term.h * product
+                    if common:
+                        current[size + where] += term.c * product
+        return current
 
-        def slope(t, v):
-            current = -conductance @ v
-            current[0] += amplitude_a / 2 * math.sin(omega * t)
-            for node, source, sign, shape in terms:
-                current[node] -= sign * bend(shape, v[source])
-            return inverse_c @ current
+    def balance(self, amplitude_a, frequency_hz, count=9, single_ended=False):
+        """Phasors of every node voltage at harmonics 0 to count for a sine of photocurrent
+        about the operating point, with every port's static current beyond its linear term,
+        shape (variables, count + 1): differential halves, then common modes if modelled.
 
-        period = 1 / frequency_hz
-        stop = periods * period
-        times = stop - kept * period + np.arange(kept * samples) * period / samples
-        solution = integrate.solve_ivp(slope, (0, stop), np.zeros(4), method="LSODA", t_eval=times,
-                                       rtol=1e-9, atol=1e-12, max_step=period / 64)
-        if not solution.success:
-            raise ModelError(f"the large-signal run failed: {solution.message}")
-        output = 2 * solution.y[3]
-        spectrum = np.fft.rfft(output) / output.size * 2
-        return np.abs(spectrum[kept * np.arange(1, count + 1)])
+        The input is amplitude_a peak of differential current, split between inp and inn in
+        antiphase, or all of it into inp where single_ended is set, which adds half of it to
+        node 1's common mode. The periodic solution comes from harmonic balance: the linear
+        network at each harmonic, the bends in time, iterated to a fixed point.
+        """
+        if single_ended and not self.has_common_mode:
+            raise ModelError("the model has no common mode, so it cannot take a single-ended input")
+        kept = BALANCE_HARMONICS
+        if self.has_common_mode:
+            kept = min(kept, int(self.admittance_hz[-1] / frequency_hz))
+        else:
+            # The harmonics above the kept ones are dropped, which holds only where every node
+            # has capacitance to filter them
+            try:
+                np.linalg.inv(self.matrices()[1])
+            except np.linalg.LinAlgError:
+                raise ModelError("every node needs capacitance for the large-signal run") from None
+        if kept < count:
+            raise ModelError(f"the admittance tables end below harmonic {count} of {frequency_hz:g} Hz")
+        samples = BALANCE_SAMPLES
+        impedances = [np.linalg.inv(self.system_admittance(k * frequency_hz)) for k in range(kept + 1)]
+        size = impedances[0].shape[0]
+        phase = 2 * math.pi * np.arange(samples) / samples
+        drive = np.zeros((size, samples))
+        drive[0] = amplitude_a / 2 * np.sin(phase)
+        if single_ended:
+            drive[len(NODES)] = amplitude_a / 2 * np.sin(phase)
+        drive_spectrum = np.fft.rfft(drive, axis=1)
 
-    def thd_db(self, amplitude_a, frequency_hz):
-        amplitudes = self.harmonics(amplitude_a, frequency_hz)
+        def solve(bend_spectrum):
+            spectrum = np.zeros((size, samples // 2 + 1), dtype=complex)
+            for k in range(kept + 1):
+                spectrum[:, k] = impedances[k] @ (drive_spectrum[:, k] - bend_spectrum[:, k])
+            return spectrum
+
+        transfers = self._sense_transfers([k * frequency_hz for k in range(kept + 1)])
+
+        def bent(volts):
+            currents = np.fft.rfft(self._bend_currents(volts), axis=1)
+            for sense, transfer in transfers:
+                currents[:, :kept + 1] += transfer * np.fft.rfft(sense(volts))[:kept + 1]
+            return currents
+
+        spectrum = solve(np.zeros_like(drive_spectrum))
+        for _ in range(BALANCE_ITERATIONS):
+            volts = np.fft.irfft(spectrum, n=samples, axis=1)
+            updated = solve(bent(volts))
+            if not np.all(np.isfinite(updated)):
+                raise ModelError("the harmonic balance diverged")
+            change = np.max(np.abs(updated - spectrum))
+            spectrum = updated
+            if change <= BALANCE_TOLERANCE * np.max(np.abs(spectrum)):
+                break
+        else:
+            raise ModelError(f"the harmonic balance did not converge in {BALANCE_ITERATIONS} iterations")
+        scale = np.full(samples // 2 + 1, 2 / samples)
+        scale[0] = 1 / samples
+        return spectrum[:, :count + 1] * scale[:count + 1]
+
+    def _sense_transfers(self, frequencies):
+        """For each integrator with a sense term: a function of the node voltages that gives its
+        sense current in time, and the node currents per ampere of it at each frequency, shape
+        (variables, frequencies)."""
+        if not self.has_common_mode:
+            return []
+        size = len(NODES)
+        index = {node: k for k, node in enumerate(NODES)}
+        found = []
+        for integrator in self.integrators:
+            if not integrator.sense:
+                continue
+            count = len(integrator.ports)
+            table = np.array([_table_at(self.admittance_hz, integrator.sense_transfer, frequency, integrator.name)
+                              for frequency in frequencies])
+            transfer = np.zeros((2 * size, len(frequencies)), dtype=complex)
+            for k, port in enumerate(integrator.ports):
+                transfer[index[port.node]] += port.sign * table[:, k]
+                transfer[size + index[port.node]] += table[:, count + k]
+            own = index[integrator.node]
+
+            def sense(volts, terms=integrator.sense, own=own):
+                total = np.zeros(volts.shape[1])
+                for term in terms:
+                    total = total + term.c * volts[own] ** term.powers[0] * volts[size + own] ** term.powers[1]
+                return total
+
+            found.append((sense, transfer))
+        return found
+
+    def harmonics(self, amplitude_a, frequency_hz, count=9, single_ended=False):
+        """Amplitudes of the differential output's harmonics 1 to count (see balance)."""
+        phasors = self.balance(amplitude_a, frequency_hz, count, single_ended)
+        return np.abs(2 * phasors[NODES.index("out"), 1:])
+
+    def swings(self, amplitude_a, frequency_hz, single_ended=False):
+        """The peak of each node's differential half and common mode for a linear run of the
+        harmonics input, by name (node_h, node_c)."""
+        system = self.system_admittance(frequency_hz)
+        drive = np.zeros(system.shape[0], dtype=complex)
+        drive[0] = amplitude_a / 2
+        if single_ended:
+            drive[len(NODES)] = amplitude_a / 2
+        volts = np.abs(np.linalg.solve(system, drive))
+        found = {f"{node}_h": float(volts[k]) for k, node in enumerate(NODES)}
+        if volts.size > len(NODES):
+            found.update({f"{node}_c": float(volts[len(NODES) + k]) for k, node in enumerate(NODES)})
+        return found
+
+    def thd_db(self, amplitude_a, frequency_hz, single_ended=False):
+        amplitudes = self.harmonics(amplitude_a, frequency_hz, single_ended=single_ended)
         return float(20 * math.log10(math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]))
+
+
+def _tables_at(frequencies, table, wanted, where):
+    """A block's table at each wanted frequency, interpolated on log frequency."""
+    hertz = np.asarray(frequencies, dtype=float)
+    wanted = np.atleast_1d(np.asarray(wanted, dtype=float))
+    if np.any(wanted > hertz[-1] * (1 + 1e-9)):
+        raise ModelError(f"{where}: {wanted.max():g} Hz lies above the admittance table, which ends at {hertz[-1]:g} Hz")
+    table = np.asarray(table)
+    shape = (-1,) + (1,) * (table.ndim - 1)
+    low = wanted <= hertz[0]
+    position = np.log(np.maximum(wanted, hertz[0]))
+    upper = np.clip(np.searchsorted(hertz, np.maximum(wanted, hertz[0])), 1, hertz.size - 1)
+    fraction = (position - np.log(hertz[upper - 1])) / (np.log(hertz[upper]) - np.log(hertz[upper - 1]))
+    found = table[upper - 1] + fraction.reshape(shape) * (table[upper] - table[upper - 1])
+    below = table[0].real + 1j * table[0].imag * (wanted / hertz[0]).reshape(shape)
+    return np.where(low.reshape(shape), below, found)
+
+
+def _table_at(frequencies, table, frequency, where):
+    return _tables_at(frequencies, table, [frequency], where)[0]
 
 
 # Parameter files
@@ -266,10 +481,50 @@ def _matrix(values, size, where):
     return [_numbers(row, f"{where}[{k}]", size) for k, row in enumerate(values)]
 
 
+def _bends(values, where):
+    """The bend terms of one port."""
+    if not isinstance(values, list):
+        raise ModelError(f"{where} is not a list")
+    terms = []
+    for k, term in enumerate(values):
+        at = f"{where}[{k}]"
+        powers = _field(term, "powers", at)
+        if (not isinstance(powers, list) or len(powers) != len(BEND_VARIABLES)
+                or any(isinstance(power, bool) or not isinstance(power, int) or power < 0 for power in powers)):
+            raise ModelError(f"{at}: powers must be {len(BEND_VARIABLES)} whole numbers, not {powers!r}")
+        if sum(powers) < 2:
+            raise ModelError(f"{at}: a bend is of order 2 or more, the linear terms are the admittance's")
+        terms.append(Bend(tuple(powers), _number(_field(term, "h", at), f"{at}.h"), _number(_field(term, "c", at), f"{at}.c")))
+    return terms
+
+
+def _table(values, frequencies, size, where, vector=False):
+    """A complex table of shape (frequencies, size, size), or (frequencies, size) for a vector,
+    from its real and imaginary parts."""
+    parts = []
+    for part in ("real", "imag"):
+        rows = _field(values, part, where)
+        if not isinstance(rows, list) or len(rows) != frequencies:
+            raise ModelError(f"{where}.{part} does not hold one entry for each of the {frequencies} frequencies")
+        if vector:
+            parts.append([_numbers(row, f"{where}.{part}[{k}]", size) for k, row in enumerate(rows)])
+        else:
+            parts.append([_matrix(matrix, size, f"{where}.{part}[{k}]") for k, matrix in enumerate(rows)])
+    return np.array(parts[0]) + 1j * np.array(parts[1])
+
+
+def _table_record(table):
+    return {"real": np.real(table).tolist(), "imag": np.imag(table).tolist()}
+
+
 def channel_from(record):
     """A Channel from a parameter record, refusing anything missing or malformed."""
     noise_hz = _numbers(_field(record, "noise_hz", "parameters"), "noise_hz")
     points = len(noise_hz)
+    admittance_hz = _numbers(record.get("admittance_hz", []), "admittance_hz")
+    if admittance_hz and (admittance_hz[0] <= 0 or any(b <= a for a, b in zip(admittance_hz, admittance_hz[1:]))):
+        raise ModelError("admittance_hz must be positive and rising")
+    tables = len(admittance_hz)
     integrators = []
     for k, item in enumerate(_field(record, "integrators", "parameters")):
         where = f"integrators[{k}]"
@@ -297,22 +552,37 @@ def channel_from(record):
         for gate, values in _field(item, "gates", where).items():
             leakage, gate_capacitance = _numbers(values, f"{where}.gates.{gate}", 2)
             gates[gate] = (leakage, _number(gate_capacitance, f"{where}.gates.{gate} capacitance", True))
+        bends = item.get("bends", [[] for _ in ports])
+        if not isinstance(bends, list) or len(bends) != size:
+            raise ModelError(f"{where}: bends need one entry a port")
+        admittance = _table(_field(item, "admittance", where), tables, 2 * size, f"{where}.admittance") if tables else None
+        sense = _bends(item.get("sense", []), f"{where}.sense")
+        if any(term.powers[2] or term.powers[3] for term in sense):
+            raise ModelError(f"{where}.sense: the sense current follows the node's two voltages alone")
+        sense_transfer = None
+        if sense:
+            if not tables:
+                raise ModelError(f"{where}: a sense term needs the admittance tables")
+            sense_transfer = _table(_field(item, "sense_transfer", where), tables, 2 * size, f"{where}.sense_transfer",
+                                    vector=True)
         integrators.append(Integrator(
             str(_field(item, "name", where)), ports,
             _matrix(_field(item, "conductance", where), size, f"{where}.conductance"), capacitance,
             [_numbers(shape, f"{where}.shapes[{j}]") for j, shape in enumerate(shapes)],
             [_numbers(density, f"{where}.noise[{j}]", points) for j, density in enumerate(noise)],
-            gates))
+            gates, [_bends(terms, f"{where}.bends[{j}]") for j, terms in enumerate(bends)], admittance,
+            sense, sense_transfer))
     if sorted(integrator.node for integrator in integrators) != list(NODES[:3]):
         raise ModelError("the parameters must give exactly one integrator on each of nodes 1, 2 and 3")
     load = _field(record, "load", "parameters")
+    load_table = _table(_field(load, "admittance", "load"), tables, 2, "load.admittance") if tables else None
     return Channel(integrators,
                    Load(_number(_field(load, "g_load", "load"), "load.g_load", True),
                         _number(_field(load, "c_load", "load"), "load.c_load"),
-                        _numbers(_field(load, "noise", "load"), "load.noise", points)),
+                        _numbers(_field(load, "noise", "load"), "load.noise", points), load_table),
                    _number(record.get("photodiode_f", PHOTODIODE_F), "photodiode_f", True),
                    _number(_field(record, "temperature_c", "parameters"), "temperature_c"),
-                   noise_hz)
+                   noise_hz, admittance_hz)
 
 
 def load_parameters(path):
@@ -328,11 +598,9 @@ def load_parameters(path):
 
 def record_of(channel):
     """The parameter record of a Channel, for json.dump."""
-    return {
-        "temperature_c": channel.temperature_c,
-        "photodiode_f": channel.photodiode_f,
-        "noise_hz": list(channel.noise_hz),
-        "integrators": [{
+    integrators = []
+    for integrator in channel.integrators:
+        item = {
             "name": integrator.name,
             "ports": [{"name": port.name, "node": port.node, "crossed": port.crossed} for port in integrator.ports],
             "conductance": [list(row) for row in integrator.conductance],
@@ -340,8 +608,25 @@ def record_of(channel):
             "shapes": [list(shape) for shape in integrator.shapes],
             "noise": [list(density) for density in integrator.noise],
             "gates": {gate: list(values) for gate, values in integrator.gates.items()},
-        } for integrator in channel.integrators],
-        "load": {"g_load": channel.load.g_load, "c_load": channel.load.c_load, "noise": list(channel.load.noise)},
+            "bends": [[{"powers": list(term.powers), "h": term.h, "c": term.c} for term in terms]
+                      for terms in (integrator.bends or [[] for _ in integrator.ports])],
+        }
+        if integrator.admittance is not None:
+            item["admittance"] = _table_record(integrator.admittance)
+        if integrator.sense:
+            item["sense"] = [{"powers": list(term.powers), "h": term.h, "c": term.c} for term in integrator.sense]
+            item["sense_transfer"] = _table_record(integrator.sense_transfer)
+        integrators.append(item)
+    load = {"g_load": channel.load.g_load, "c_load": channel.load.c_load, "noise": list(channel.load.noise)}
+    if channel.load.admittance is not None:
+        load["admittance"] = _table_record(channel.load.admittance)
+    return {
+        "temperature_c": channel.temperature_c,
+        "photodiode_f": channel.photodiode_f,
+        "noise_hz": list(channel.noise_hz),
+        "admittance_hz": list(channel.admittance_hz),
+        "integrators": integrators,
+        "load": load,
     }
 
 
