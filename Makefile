@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mudif.toml
 JOBS ?= 8
 
-.PHONY: all rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records plots clean
+.PHONY: all rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records thd plots clean
 
 all: rtl layout
 
@@ -56,6 +56,11 @@ crossings: rtl layout
 # Record the model's cutoff over every code, its distortion sweep and noise spectrum (doc/model_records.rst)
 model-records: rtl layout
 	$(PYTHON) model/records.py
+
+# Record the transistors' distortion at tt beside the model's (doc/model_records.rst); add
+# THD_FLAGS=--schematic to simulate the integrator core from its schematic
+thd: layout
+	$(PYTHON) model/records.py --thd $(THD_FLAGS)
 
 # Draw the datasheet's plots from the last sign-off run
 plots:
