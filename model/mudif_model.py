@@ -30,7 +30,7 @@ CHEBYSHEV_EDGE_RATIO = 1.16748
 # The half circuit carries half the differential quantities: a photocurrent I into inp puts
 # I/2 into node 1's half and takes the output as twice the half's voltage, so Z = X[out, 1].
 # The common-mode half carries (v_p + v_n) / 2 and (i_p + i_n) / 2, so a photocurrent I into
-# inp alone puts I/2 into both halves of node 1.
+# inp alone puts I/2 into both halves of node 1, and Z gains X[out, 1 common].
 
 
 class ModelError(ValueError):

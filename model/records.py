@@ -167,8 +167,9 @@ def model_sections(schematic):
     return {
         "Cutoff over the trim codes": f"""These figures come from ``model/records.py``, which ``make model-records`` runs. It runs the
 model bench at tt (1.5 V, 27 C) with each trim code forced through the corners of
-``tools/corners.toml``, with {view(schematic)} of the integrator core. The transistors' cutoff is the channel's AC run, and
-the model's comes from the block simulations at the same code.
+``tools/corners.toml``, with {view(schematic)} of the integrator core. The transistors'
+cutoff is the channel's AC run, and the model's comes from the block simulations at the same
+code.
 
 {table(("code", "transistors (MHz)", "model (MHz)", "error (%)", "model ripple (dB)", "model THD (dB)"), rows)}""",
         "Distortion": f"""THD of the model at code 4 in dB (``model/records.py``), for an input of the given peak of
@@ -211,12 +212,13 @@ def thd_section(schematic):
     transistors, model = found["distortion"], found["model"]
     if transistors["code"] != model["code"]:
         raise SystemExit(f"the benches chose codes {transistors['code']:g} and {model['code']:g}, so they cannot be compared")
-    rows = []
+    totals = []
+    harmonics = []
     for case, label in CASES:
-        rows.append((label, f"{transistors[f'thd_{case}_db']:.1f}", f"{model[f'thd_{case}_db']:.1f}",
-                     f"{model[f'thd_{case}_db'] - transistors[f'thd_{case}_db']:+.1f}",
-                     f"{transistors[f'h2_{case}_dbc']:.1f}", f"{model[f'h2_{case}_dbc']:.1f}",
-                     f"{transistors[f'h3_{case}_dbc']:.1f}", f"{model[f'h3_{case}_dbc']:.1f}"))
+        totals.append((label, f"{transistors[f'thd_{case}_db']:.1f}", f"{model[f'thd_{case}_db']:.1f}",
+                       f"{model[f'thd_{case}_db'] - transistors[f'thd_{case}_db']:+.1f}"))
+        harmonics.append((label, f"{transistors[f'h2_{case}_dbc']:.1f}", f"{model[f'h2_{case}_dbc']:.1f}",
+                          f"{transistors[f'h3_{case}_dbc']:.1f}", f"{model[f'h3_{case}_dbc']:.1f}"))
     single = transistors["thd_single_ended_db"]
     return {"Distortion against the transistors": f"""These figures come from ``model/records.py --thd``, which ``make thd`` runs. It runs the
 ``distortion`` bench (a transient of the whole channel on transistors, woken through its reset)
@@ -229,8 +231,13 @@ which only the single-ended input moves.
 
 The single-ended transistor figure, for the datasheet, is {single:.1f} dB of THD.
 
-{table(("input", "THD transistors (dB)", "THD model (dB)", "model - transistors (dB)",
-        "H2 transistors (dBc)", "H2 model (dBc)", "H3 transistors (dBc)", "H3 model (dBc)"), rows)}"""}
+THD in dB:
+
+{table(("input", "transistors", "model", "model - transistors"), totals)}
+
+Second and third harmonics in dBc:
+
+{table(("input", "H2 transistors", "H2 model", "H3 transistors", "H3 model"), harmonics)}"""}
 
 
 def main(argv=None):
