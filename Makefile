@@ -9,7 +9,7 @@ JOBS ?= 8
 TYPICAL_JOBS ?= 4
 TYPICAL_RUN := build/signoff/typical
 
-.PHONY: all venv rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records plots clean
+.PHONY: all venv rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records thd plots clean
 
 all: rtl layout
 
@@ -69,6 +69,11 @@ crossings: rtl layout venv
 # Record the model's cutoff over every code, its distortion sweep and noise spectrum (doc/model_records.rst)
 model-records: rtl layout venv
 	$(PYTHON) model/records.py
+
+# Record the transistors' distortion at tt beside the model's (doc/model_records.rst); add
+# THD_FLAGS=--schematic to simulate the integrator core from its schematic
+thd: layout
+	$(PYTHON) model/records.py --thd $(THD_FLAGS)
 
 # Draw the datasheet's plots from the last sign-off run
 plots: venv

@@ -23,7 +23,7 @@ def role(element):
     pfet = "pfet" in element.model
 
     # Check the wiring, most specific first
-    if {drain, gate, source} in ({"vss"}, {"vdd"}):
+    if {drain, gate, source} in ({"vss"}, {"vdd"}, {"vddc"}):
         return "dummies"
     if gate in SWITCH_GATES:
         return "switches"
