@@ -355,13 +355,19 @@ xsp2b4 vbpi2 vnd p2f4 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6
 xfp24 p2f4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlp2 vbpi2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the line to vdd asleep
 
-* vcm reference, 0.4 vdd
-xvt vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ divider switch, about 1 kOhm, 0.2% of the divider
-xv1 vtop vd1 vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
-xv2 vd1 vd2 vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
-xv3 vd2 vref vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
-xv4 vref vd3 vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
-xv5 vd3 vss vss sky130_fd_pr__res_high_po w=0.5 l=115 $ 75 kOhm unit, 4 uA in the divider
+* vcm reference, 0.444 vdd
+* The output devices' V_dsat at 85 C and the top codes sets the bottom of the node window,
+* and the copies' V_SD,sat its top, so vcm sits above 0.4 vdd.
+xvt vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ divider switch, about 1 kOhm, 0.3% of the divider
+xv1 vtop vd1 vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
+xv2 vd1 vd2 vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
+xv3 vd2 vd3 vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
+xv4 vd3 vd4 vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
+xv5 vd4 vref vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
+xv6 vref vd5 vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
+xv7 vd5 vd6 vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
+xv8 vd6 vd7 vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
+xv9 vd7 vss vss sky130_fd_pr__res_high_po w=0.5 l=64 $ 41.7 kOhm unit, 4 uA in the divider
 
 * vcm tail bias
 * The pair sits at vcm, so at ss, -20 C and 1.425 V only about 0.2 V is left for the tail.

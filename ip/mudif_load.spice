@@ -7,20 +7,19 @@
 xrp outp vocm vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm, wide for 0.26% matching
 xrn outn vocm vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ twin of xrp
 
-* vocm divider, 5 units over 4
-* 0.444 vdd leaves the output devices of pair C their V_dsat and 50 mV at 20 uA, 85 C and
-* 1.425 V, where 0.4 vdd left them in triode; pair C's copies keep 0.6 V above it.
+* vocm divider, 4 units over 4
+* Half of vdd leaves pair C's output devices and their copies each about 0.1 V above
+* saturation at 20 uA, 85 C, 1.425 V and code 6, where 0.4 vdd left the devices in triode.
 xdivtop vdiv_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1% of the upper leg, L = 0.2 um for leakage
-xru1 vdiv_top vdiv_1 vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xru2 vdiv_1 vdiv_2 vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xru3 vdiv_2 vdiv_3 vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xru4 vdiv_3 vdiv_4 vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xru5 vdiv_4 vocm vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xrl1 vocm vdiv_5 vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xrl2 vdiv_5 vdiv_6 vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xrl3 vdiv_6 vdiv_7 vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xrl4 vdiv_7 vdiv_bot vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ 16.7 kOhm unit
-xdivbot vdiv_bot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1% of the lower leg, keeps the ratio at 0.444
+xru1 vdiv_top vdiv_1 vss sky130_fd_pr__res_high_po w=0.35 l=18.1 $ 18.75 kOhm unit
+xru2 vdiv_1 vdiv_2 vss sky130_fd_pr__res_high_po w=0.35 l=18.1 $ 18.75 kOhm unit
+xru3 vdiv_2 vdiv_3 vss sky130_fd_pr__res_high_po w=0.35 l=18.1 $ 18.75 kOhm unit
+xru4 vdiv_3 vocm vss sky130_fd_pr__res_high_po w=0.35 l=18.1 $ 18.75 kOhm unit
+xrl1 vocm vdiv_4 vss sky130_fd_pr__res_high_po w=0.35 l=18.1 $ 18.75 kOhm unit
+xrl2 vdiv_4 vdiv_5 vss sky130_fd_pr__res_high_po w=0.35 l=18.1 $ 18.75 kOhm unit
+xrl3 vdiv_5 vdiv_6 vss sky130_fd_pr__res_high_po w=0.35 l=18.1 $ 18.75 kOhm unit
+xrl4 vdiv_6 vdiv_bot vss sky130_fd_pr__res_high_po w=0.35 l=18.1 $ 18.75 kOhm unit
+xdivbot vdiv_bot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1% of the lower leg, keeps the ratio at 0.500
 
 * Sleep pulldown
 xsleep vocm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 4 pF within about 100 ns
