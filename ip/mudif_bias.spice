@@ -14,17 +14,17 @@ xna3 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 p
 xna4 pcore vn rs vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ K = 4 copies of xnb
 
 * trim string, tap k gives R4 * 1.117^(4 - k) with the switches
-* A step of 11.7% in R moves the cutoff of the extracted core by 7.9% a code, so the six
-* process and passives cases of doc/trim_table.rst choose codes 1 to 6. Each segment is
+* A step of 11.7% in R moves the cutoff of the extracted core by about 8.5% a code, so the
+* locked corners choose codes 1 to 6. Each segment is
 * 325 Ohm/um plus 380 Ohm of heads at w = 1 um, and the tree adds about 120 Ohm.
-xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=24.01 $ 8.2 kOhm, most of R at code 7
-xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=1.825 $ 0.97 kOhm, one 11.7% step
-xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=2.17 $ 1.09 kOhm, one 11.7% step
-xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=2.56 $ 1.21 kOhm, one 11.7% step
-xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=3.0 $ 1.35 kOhm, one 11.7% step
-xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=3.49 $ 1.51 kOhm, one 11.7% step
-xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=4.03 $ 1.69 kOhm, one 11.7% step
-xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=4.64 $ 1.89 kOhm, one 11.7% step
+xr7 rs t7 vss sky130_fd_pr__res_high_po w=1 l=26.96 $ 9.14 kOhm, most of R at code 7
+xr6 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=2.18 $ 1.09 kOhm, one 11.7% step
+xr5 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=2.56 $ 1.21 kOhm, one 11.7% step
+xr4 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=3.00 $ 1.35 kOhm, one 11.7% step
+xr3 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=3.49 $ 1.51 kOhm, one 11.7% step
+xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=4.04 $ 1.69 kOhm, one 11.7% step
+xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=4.64 $ 1.89 kOhm, one 11.7% step
+xr0 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=5.32 $ 2.11 kOhm, one 11.7% step
 
 * trim complements
 xi0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
@@ -199,71 +199,71 @@ xri2b8 vfgi2 vfgi2 i2f8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 
 xfi28 i2f8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xli2 vfgi2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
-* vfgo replica, two thirds of an output device at 8 uA, eighteen boosts for 14 pF of gates
+* vfgo replica, four fifths of an output device at 8 uA, eighteen boosts for 12 pF of gates
 xso vfgo vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
-xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ an output device's density
+xro vfgo vfgo of0 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ an output device's density
 xfo0 of0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xsob1 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob1 vfgo vfgo of1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob1 vfgo vfgo of1 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo1 of1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob2 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob2 vfgo vfgo of2 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob2 vfgo vfgo of2 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo2 of2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob3 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob3 vfgo vfgo of3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob3 vfgo vfgo of3 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo3 of3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob4 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob4 vfgo vfgo of4 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob4 vfgo vfgo of4 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo4 of4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob5 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob5 vfgo vfgo of5 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob5 vfgo vfgo of5 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo5 of5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob6 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob6 vfgo vfgo of6 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob6 vfgo vfgo of6 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo6 of6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob7 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob7 vfgo vfgo of7 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob7 vfgo vfgo of7 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo7 of7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob8 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob8 vfgo vfgo of8 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob8 vfgo vfgo of8 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo8 of8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob9 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob9 vfgo vfgo of9 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob9 vfgo vfgo of9 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo9 of9 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob10 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob10 vfgo vfgo of10 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob10 vfgo vfgo of10 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo10 of10 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob11 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob11 vfgo vfgo of11 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob11 vfgo vfgo of11 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo11 of11 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob12 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob12 vfgo vfgo of12 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob12 vfgo vfgo of12 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo12 of12 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob13 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob13 vfgo vfgo of13 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob13 vfgo vfgo of13 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo13 of13 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob14 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob14 vfgo vfgo of14 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob14 vfgo vfgo of14 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo14 of14 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob15 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob15 vfgo vfgo of15 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob15 vfgo vfgo of15 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo15 of15 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob16 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob16 vfgo vfgo of16 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob16 vfgo vfgo of16 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo16 of16 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob17 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob17 vfgo vfgo of17 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob17 vfgo vfgo of17 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo17 of17 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xsob18 vfgo gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost source
-xrob18 vfgo vfgo of18 vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ boost replica
+xrob18 vfgo vfgo of18 vss sky130_fd_pr__nfet_01v8 w=2.56 l=3 ad=0.74 as=0.74 pd=5.7 ps=5.7 $ boost replica
 xfo18 of18 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlo vfgo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
-* vfgmp replica, two thirds of a CMFF copy at 8 uA, sixteen boosts for 9 pF of gates
+* vfgmp replica, four fifths of a CMFF copy at 8 uA, sixteen boosts for 8 pF of gates
 * The level comes down from vdd at wake, so each branch is a pfet diode with an nfet sink
 * copied from vnd, and each boost repeats the static branch with feet on clamp and clampb.
 xpm0 mp0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ foot, the twin of each boost foot
-xrm vfgmp vfgmp mp0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two thirds of a CMFF copy
+xrm vfgmp vfgmp mp0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four fifths of a CMFF copy
 xsm vfgmp vnd mf0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA
 xfm0 mf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xpm1 mp1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot

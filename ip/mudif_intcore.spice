@@ -188,19 +188,20 @@ xmsip inp vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18
 xmsin inn vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 uA in int1, 8 uA in int2 and int3
 
 * output floating gates, own node and control
-* I_B2 = 12 uA in strong inversion keeps the gm of a device swinging +-5 uA at 20 uA within
-* about 25% of its mean, which holds the common mode of a single-ended photocurrent at int1
-* out of the differential signal; L = 4 um gives 13 um2 against flicker.
-xmoap oap fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
-xmoan oan fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
-xmobp obp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
-xmobn obn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
-xmoc1p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
-xmoc1n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
-xmoc2p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
-xmoc2n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 12 uA at gm/ID 5.4, 65 uS
-xmosp vs fgop vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.46 as=0.46 pd=4.18 ps=4.18 $ sense copy, half an output device
-xmosn vs fgon vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.46 as=0.46 pd=4.18 ps=4.18 $ sense copy, half an output device
+* gm/ID 6.5 at L = 3 um is the compromise between two failures. At full scale a device swings
+* +-5 uA, so the gm of its two sides differs and int1's common mode leaks into the signal; a
+* lower gm/ID holds that down, but at 85 C and the top codes it left the devices too little
+* V_DS and too much loss, and the cutoff drifted out of its limit.
+xmoap oap fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 10 uA at gm/ID 6.5, 65 uS
+xmoan oan fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 10 uA at gm/ID 6.5, 65 uS
+xmobp obp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 10 uA at gm/ID 6.5, 65 uS
+xmobn obn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 10 uA at gm/ID 6.5, 65 uS
+xmoc1p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 10 uA at gm/ID 6.5, 65 uS
+xmoc1n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 10 uA at gm/ID 6.5, 65 uS
+xmoc2p ocp fgop vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 10 uA at gm/ID 6.5, 65 uS
+xmoc2n ocn fgon vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 10 uA at gm/ID 6.5, 65 uS
+xmosp vs fgop vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=3 ad=0.46 as=0.46 pd=4.18 ps=4.18 $ sense copy, half an output device
+xmosn vs fgon vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=3 ad=0.46 as=0.46 pd=4.18 ps=4.18 $ sense copy, half an output device
 xcop1 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcop2 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcop3 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
@@ -222,12 +223,6 @@ xcop18 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 
 xcop19 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcop20 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcop21 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcop22 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcop23 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcop24 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcop25 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcop26 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcop27 fgop inp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon1 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon2 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon3 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
@@ -249,12 +244,6 @@ xcon18 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 
 xcon19 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon20 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xcon21 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcon22 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcon23 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcon24 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcon25 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcon26 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
-xcon27 fgon inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ output coupling unit, 75.6 fF
 xckop1 fgop vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckop2 fgop vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckon1 fgon vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
@@ -264,16 +253,16 @@ xckon2 fgon vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 * Each copy is its drain's only source: it gives I_B2 plus the sensed common mode, and the
 * output device takes I_B2 plus its own side's signal. 2 uA/um at L = 4 um is gm/ID 3.9. The
 * sense copies and diodes run at half the current, which keeps the mirror's gain at one.
-xmdp vs fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode by coupling, half a copy
-xmdn vs fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode by coupling, half a copy
-xmcap oap fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode
-xmcan oan fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode
-xmcbp obp fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode
-xmcbn obn fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode
-xmcc1p ocp fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode, on pair C's rail
-xmcc1n ocn fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode, on pair C's rail
-xmcc2p ocp fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode, on pair C's rail
-xmcc2n ocn fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy, twice a diode, on pair C's rail
+xmdp vs fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ diode by coupling, half a copy
+xmdn vs fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ diode by coupling, half a copy
+xmcap oap fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy, twice a diode
+xmcan oan fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy, twice a diode
+xmcbp obp fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy, twice a diode
+xmcbn obn fgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy, twice a diode
+xmcc1p ocp fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy, twice a diode, on pair C's rail
+xmcc1n ocn fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy, twice a diode, on pair C's rail
+xmcc2p ocp fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy, twice a diode, on pair C's rail
+xmcc2n ocn fgm vddc vddc sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy, twice a diode, on pair C's rail
 xcm1 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm2 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm3 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
@@ -294,10 +283,6 @@ xcm17 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm18 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm19 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xcm20 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
-xcm21 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
-xcm22 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
-xcm23 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
-xcm24 fgm vs sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ CMFF coupling unit, 75.6 fF
 xckm1 fgm vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckm2 fgm vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 

@@ -43,7 +43,7 @@ STACK = ["sense", ("cmff", "cmffc"), "drains", "output", "nodes", "input", "supp
 # bottom plates drop into, a channel that the array must stay under, and the side of the core.
 # The devices lie on the inner edge, the reset switches on the outer edge.
 ARRAYS = {
-    "fgm": dict(rows=3, dummies=False, channel="sense", side=0),
+    "fgm": dict(rows=2, dummies=False, channel="sense", side=0),
     "fgop": dict(rows=3, dummies=True, channel="nodes", side=-1),
     "fgon": dict(rows=3, dummies=True, channel="nodes", side=1),
     "fgip": dict(rows=8, dummies=True, channel="bottom", below="nodes", side=-1),
