@@ -9,7 +9,7 @@ JOBS ?= 8
 TYPICAL_JOBS ?= 4
 TYPICAL_RUN := build/signoff/typical
 
-.PHONY: all venv rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records thd plots clean
+.PHONY: all venv rtl gmid layout layout_png pytest signoff test typical trim-table crossings model-records thd parasitics plots clean
 
 all: rtl layout
 
@@ -65,6 +65,10 @@ trim-table: rtl layout venv
 # Run each block's shortest bench at the crossings (doc/crossings.rst)
 crossings: rtl layout venv
 	$(PYTHON) tools/crossings/run.py
+
+# Record the cutoff of the schematic and the extracted core at one code (doc/layout_parasitics.rst)
+parasitics: rtl layout venv
+	$(PYTHON) tools/parasitics/run.py
 
 # Record the model's cutoff over every code, its distortion sweep and noise spectrum (doc/model_records.rst)
 model-records: rtl layout venv

@@ -900,3 +900,40 @@ def test_raw_reader_refuses_a_cut_file(tmp_path, noise_raw):
     with pytest.raises(measure.MeasureError, match="no such file"):
         measure.read_raw(tmp_path / "absent.raw")
 
+
+
+def test_offset_contributors_of_known_devices():
+    coefficients = {"nfet_01v8": 2e-3, "pfet_01v8_lvt": 6e-3}
+    weights = {"inp": 1.0, "p3": 2.0, "xdut.xfilter.xint1.xcore.vs": 0.0}
+    # 2 mV um over 2 um2 is 1.414 mV, so 10 uS gives 14.1 nA, weighted twice at p3
+    parts = [("output_devices", "nfet_01v8", 1.0, 2.0, 10e-6, "p3"),
+             ("cmff_copies", "pfet_01v8_lvt", 4.0, 1.0, 5e-6, "inp"),
+             ("cmff_copies", "pfet_01v8_lvt", 4.0, 1.0, 5e-6, "inp"),
+             ("cmff_diodes_sense", "pfet_01v8_lvt", 4.0, 1.0, 5e-6, "xdut.xfilter.xint1.xcore.vs")]
+    found = cmrr.contributors(parts, weights, coefficients)
+    assert found["output_devices"] == pytest.approx(2 * 10e-6 * 2e-3 / math.sqrt(2))
+    assert found["cmff_copies"] == pytest.approx(math.sqrt(2) * 5e-6 * 3e-3)
+    assert "cmff_diodes_sense" not in found
+    assert found["total"] == pytest.approx(math.hypot(found["output_devices"], found["cmff_copies"]))
+
+
+def test_offset_contributors_fail_without_a_weight_or_coefficient():
+    part = ("output_devices", "nfet_01v8", 1.0, 2.0, 10e-6, "p3")
+    with pytest.raises(measure.MeasureError):
+        cmrr.contributors([part], {"inp": 1.0}, {"nfet_01v8": 2e-3})
+    with pytest.raises(measure.MeasureError):
+        cmrr.contributors([part], {"p3": 1.0}, {"pfet_01v8": 2e-3})
+
+
+def test_pelgrom_reads_the_kits_coefficients_and_factor(tmp_path):
+    models = tmp_path / "models_global.spice"
+    models.write_text(".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT\n"
+                      "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT\n")
+    header = f".param mismatch_factor=2\n.include {models}\n"
+    found = cmrr.pelgrom(header, str(tmp_path))
+    assert found == {"nfet_01v8": pytest.approx(6.712e-3), "pfet_01v8_lvt": pytest.approx(2.178e-2)}
+    with pytest.raises(measure.MeasureError):
+        cmrr.pelgrom(".param mismatch_factor=1\n", str(tmp_path))
+    models.write_text("* nothing\n")
+    with pytest.raises(measure.MeasureError):
+        cmrr.pelgrom(header, str(tmp_path))

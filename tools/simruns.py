@@ -60,11 +60,13 @@ def printed(out, bench, where):
     return None
 
 
-def sim(benches, corner, out, at=None, jobs=2):
+def sim(benches, corner, out, at=None, jobs=2, schematic=False):
     """Run benches at one corner and return its figures, row lines and failed runs."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(out), "-j", str(jobs)]
     if at:
         command += ["--at", at]
+    if schematic:
+        command.append("--schematic")
     print(f"running {' '.join(benches)} at {corner}{' ' + at if at else ''}", file=sys.stderr, flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
