@@ -169,32 +169,32 @@ xri1b4 vfgi1 vfgi1 i1f4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 
 xfi14 i1f4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xli1 vfgi1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
 
-* vfgi2 replica for int2 and int3, half an input device at 4 uA, eight boosts for 3.5 pF of gates
-xsi2 vfgi2 vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
+* vfgi2 replica for int2 and int3, half an input device at 2.5 uA, eight boosts for 3.5 pF of gates
+xsi2 vfgi2 vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 2.5 uA
 xri2 vfgi2 vfgi2 i2f0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ half an input device
 xfi20 i2f0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
-xsi2b1 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xsi2b1 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost source
 xri2b1 vfgi2 vfgi2 i2f1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
 xfi21 i2f1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsi2b2 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xsi2b2 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost source
 xri2b2 vfgi2 vfgi2 i2f2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
 xfi22 i2f2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsi2b3 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xsi2b3 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost source
 xri2b3 vfgi2 vfgi2 i2f3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
 xfi23 i2f3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsi2b4 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xsi2b4 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost source
 xri2b4 vfgi2 vfgi2 i2f4 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
 xfi24 i2f4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsi2b5 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xsi2b5 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost source
 xri2b5 vfgi2 vfgi2 i2f5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
 xfi25 i2f5 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsi2b6 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xsi2b6 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost source
 xri2b6 vfgi2 vfgi2 i2f6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
 xfi26 i2f6 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsi2b7 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xsi2b7 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost source
 xri2b7 vfgi2 vfgi2 i2f7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
 xfi27 i2f7 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
-xsi2b8 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source
+xsi2b8 vfgi2 gbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ boost source
 xri2b8 vfgi2 vfgi2 i2f8 vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=6.58 ps=6.58 $ boost replica
 xfi28 i2f8 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xli2 vfgi2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the level to ground asleep
@@ -332,25 +332,25 @@ xsmb16 vfgmp vnd mf16 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6
 xfm16 mf16 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlm vfgmp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the level at vdd asleep, so no copy conducts
 
-* vbpi2, the source line of int2 and int3, a source at its current, four boosts
+* vbpi2, the source line of int2 and int3, at a source's density at 5 uA, four boosts
 xpp20 pp0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ foot, the twin of each boost foot
-xdp2 vbpi2 vbpi2 pp0 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a source at 8 uA
+xdp2 vbpi2 vbpi2 pp0 vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=4 ad=4.18 as=4.18 pd=29.38 ps=29.38 $ 8 uA at a source's density at 5 uA
 xsp2 vbpi2 vnd p2f0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA
 xfp20 p2f0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xpp21 pp1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
-xdp2b1 vbpi2 vbpi2 pp1 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost replica
+xdp2b1 vbpi2 vbpi2 pp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=4 ad=4.18 as=4.18 pd=29.38 ps=29.38 $ boost replica
 xsp2b1 vbpi2 vnd p2f1 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfp21 p2f1 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xpp22 pp2 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
-xdp2b2 vbpi2 vbpi2 pp2 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost replica
+xdp2b2 vbpi2 vbpi2 pp2 vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=4 ad=4.18 as=4.18 pd=29.38 ps=29.38 $ boost replica
 xsp2b2 vbpi2 vnd p2f2 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfp22 p2f2 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xpp23 pp3 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
-xdp2b3 vbpi2 vbpi2 pp3 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost replica
+xdp2b3 vbpi2 vbpi2 pp3 vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=4 ad=4.18 as=4.18 pd=29.38 ps=29.38 $ boost replica
 xsp2b3 vbpi2 vnd p2f3 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfp23 p2f3 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xpp24 pp4 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost foot
-xdp2b4 vbpi2 vbpi2 pp4 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ boost replica
+xdp2b4 vbpi2 vbpi2 pp4 vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=4 ad=4.18 as=4.18 pd=29.38 ps=29.38 $ boost replica
 xsp2b4 vbpi2 vnd p2f4 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost sink
 xfp24 p2f4 clamp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost foot
 xlp2 vbpi2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the line to vdd asleep

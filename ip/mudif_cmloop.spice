@@ -78,9 +78,11 @@ xxf xf en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xd vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA at 2 uA/um, the sources' density
 
 * Miller compensation across the second stage
-xcc vbpi o1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, about 1.2 MHz crossing
+* A 1.2 MHz crossing cancelled most of the nodes' capacitive common-mode admittance between 1
+* and 3 MHz, which let more of a single-ended photocurrent's common mode into the signal.
+xcc vbpi o1 sky130_fd_pr__cap_mim_m3_1 w=37.4 l=37.4 $ 2.8 pF, about 0.3 MHz crossing
 * MIM bottom plate on o1, 2% of the plate
-cbpcc o1 vss 14f
+cbpcc o1 vss 56f
 
 * sleep
 xoff vbpi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbpi to vdd asleep

@@ -4,8 +4,8 @@
 * input pair, 3-input floating gates (own node, other node, control)
 * Strong inversion keeps the pair's gm, and so its noise on the node, near 90 uS at int1's
 * 18 uA; L = 4 um keeps its gds under 1 uS and gives 20 um2 against flicker.
-xmip inp fgip vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 18 uA in int1 at gm/ID 5, 8 uA in int2 and int3
-xmin inn fgin vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 18 uA in int1 at gm/ID 5, 8 uA in int2 and int3
+xmip inp fgip vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 18 uA in int1 at gm/ID 5, 5 uA in int2 and int3
+xmin inn fgin vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 18 uA in int1 at gm/ID 5, 5 uA in int2 and int3
 * own and cross coupling, 41 units each, k_own = k_cross = 0.4
 xcoip1 fgip inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ own unit
 xcoip2 fgip inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ own unit
@@ -184,8 +184,8 @@ xckin2 fgin vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 
 * input sources on their own gate line
 * 2 uA/um at L = 4 um is gm/ID 3.9; int1's loop lowers them by the photocurrent's common mode.
-xmsip inp vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 uA in int1, 8 uA in int2 and int3
-xmsin inn vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 uA in int1, 8 uA in int2 and int3
+xmsip inp vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 uA in int1, 5 uA in int2 and int3
+xmsin inn vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 uA in int1, 5 uA in int2 and int3
 
 * output floating gates, own node and control
 * gm/ID 6.5 at L = 3 um is the compromise between two failures. At full scale a device swings
