@@ -6,7 +6,8 @@ netlists now carry. The first part covers the first build, whose figures come fr
 runs of its schematic at the typical corner, named by bench. Figures marked *bias alone* come
 from a transient of ``mudif_bias`` and ``mudif_drv`` with lumped capacitors standing in for the
 gate loads (17 pF on ``vcm``), run in ngspice outside signoff at tt on the schematic; that deck
-is not kept. The second part covers the second core, drawn and extracted, and the corners.
+is not kept. The second part covers the second core, drawn and extracted, and the corners, and
+the third part the third core, which replaced it.
 
 First build
 -----------
@@ -258,6 +259,133 @@ copy fingers are summed by the nets they share, and the hold bench counts a swit
 the midpoint of the fgrst edge, where the edge's coupling into the 15 switches put an 8 mV spike on
 vfgo at tt; it now reads 2 ns before the edge and prints the edge's injection apart.
 
+Third core
+----------
+
+The third core makes each pfet CMFF copy its drain's only source, holds int1's input common mode
+with a loop of its own (``mudif_cmloop``), runs the input pairs in strong inversion from their own
+level and source lines in int1 and in int2 and int3, and is drawn with each floating gate's devices
+beside its own coupling array. Figures in this part name their run. *Extracted* figures come from
+``signoff sim signoff/mudif.toml`` or ``signoff run`` with the core's extracted layout and the other
+blocks as schematics; *schematic* figures come from the same benches with ``--schematic``.
+*Scratch* figures come from a deck of the whole channel under ``build/`` that is not kept (``ch``: a
+3 us wake transient at tt and code 4 with 20 uA) or from the bench decks rerun by hand with one
+change (named with each figure).
+
+Operating point of the held common-mode loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The small-signal benches hold every floating gate at its settled value. With the loop's sense and
+reference gates held, nothing sets the loop's first-stage output at DC, and at code 1 with 20 uA
+the held operating point put int1's nodes at 1.17 V where the settle transient had left them at
+0.71 and 0.49 V (``cutoff`` bench, schematic). The first stage's output ``o1`` is now held like
+the gates, and the held point lies within 20 mV of the transient's.
+
+Common-mode loop out of headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop's first stage was a pfet pair on gates reset to ground into an nfet_01v8_lvt mirror at
+L = 4 um. The mirror sat at 0.56 V and the pair's source at 0.71 V, so the pair ran in triode
+(V_SD 0.18 V against V_dsat 0.20 V), the stage gained about 3, and int1's common mode settled
+23 mV above its reset value with 20 uA (scratch ``ch``). The gates are now reset to ``vfgmp``,
+about one pfet V_SG below vdd, and the tail runs from a low-density diode of its own, so the pair
+keeps 0.2 V or more over V_dsat at every locked corner. The loop now holds int1's node common mode
+within 2.7 mV of its reset value with 20 uA (``wake`` bench, extracted, five corners).
+
+vbpi late at the clamp release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the first wake the loop's output ``vbpi`` was still coming down from vdd when the clamps
+opened (0.97 V at the release against 0.50 V dark), because the first stage charged its output and
+the Miller capacitor from ground with 4 uA, about 400 ns at tt. int1's sources then carried almost
+nothing, the node common mode fell by 97 mV and took 1 us to return (scratch ``ch``). The first
+stage's outputs now wait at vdd asleep and come down through the mirror at wake, and while clamp
+is high the second stage is held at its balance, which is the dark value. A switch that also tied
+``vbpi`` to ``vfgmp`` in reset carried 1 uA of mismatch into that level and moved it by 4 to 7 mV
+at the fall of fgrst (``wake`` bench, schematic, tt and ss_cold); it was removed.
+
+Quarter-width mirror copies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop's tail was first a quarter-width copy (W = 0.75 um) of the bias unit, and it carried 18%
+less than a quarter of the unit's current, so the held second stage and its diode disagreed and
+1 uA flowed through the reset hold into ``vfgmp`` (scratch, the ``wake`` deck at tt with the
+currents printed). The tail now copies the whole unit and halves it in a pfet mirror.
+
+Boost diodes without feet
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``vfgmp`` level was a pfet diode with sixteen pfet boost diodes that had no foot switch,
+so all seventeen shared one 8 uA sink awake and the level sat at 0.91 V against about 0.5 V
+(scratch ``ch``). Each boost diode now has a pfet foot on ``clampb``, and the static diode a twin
+foot that is always on; ``vbpi2`` has the same arrangement.
+
+Common mode of the photocurrent in the signal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 20 uA the output devices of every pair carry I_B2 plus and minus 5 uA, so the two sides of a
+pair differ in gm. The common mode of a single-ended photocurrent at int1 then reaches int2 and
+int1 itself as a differential current, the CMFF copies cancelling only the mean of the two sides.
+The first cut (output devices at 8 uA and gm/ID 8.1) gave 0.61 dB of ripple dark and 1.73 dB with
+20 uA at tt and code 4, and 0.61 dB with 20 uA driven differentially (``cutoff`` bench, schematic,
+and its deck rerun with the drive split between ``inp`` and ``inn``). Adding an ideal common-mode
+conductance of 100 or 300 uS at int1's nodes in that deck cut the band-edge peak from 1.25 to 0.56
+and 0.23 dB, which located the fault. The second build hid it behind int1's input pair, which took
+the photocurrent's common mode and ran at 242 uS.
+
+Ripple, three attempts on the third core (``cutoff`` bench, worst of 0 and 20 uA):
+
+1. Output devices at 8 uA and gm/ID 8.1 (W = 3, L = 2.5 um), the first cut: 1.73 dB at tt with 20 uA
+   and code 4 (schematic); 2.2 to 2.6 dB at tt, ss_cold and ff_cold with 20 uA (extracted).
+2. Output devices at 12 uA in strong inversion (W = 3.2, L = 4 um), copies at 12 uA: 1.03 to 1.51 dB
+   with 20 uA at four corners (extracted). At ss_hot the output devices of pair C and of int1's pair
+   A then ran 19 to 30 mV into triode with 20 uA, and the cutoff fell to 4.39 MHz; ``vocm`` was moved
+   from 0.4 vdd to half of vdd and ``vcm`` to 0.444 vdd, which gave them 15 mV, but the cutoff at
+   ss_hot stayed at 4.39 MHz because the strong-inversion pair's loss outgrows its Q compensation
+   at 85 C and code 6 (5.8 uS of loading on each side of node 1, schematic operating point). Making
+   the bias core's devices match the output devices' density, to track their gm over temperature,
+   moved it to 4.29 MHz, and a third Q unit left it at 4.39 MHz.
+3. Output devices at gm/ID 6.5 (W = 3.2, L = 3 um) with the copies matched, int2's and int3's inputs
+   at 5 uA, and int1's loop slowed from a 1.2 MHz to a 0.3 MHz crossing, because near its crossing
+   the loop's admittance is inductive and cancelled most of the nodes' capacitive common-mode
+   admittance between 1 and 3 MHz: 0.68 dB at ss_hot, 1.15 to 1.21 dB at tt, ss_cold and ff_hot,
+   1.60 dB at ff_cold, each with 20 uA; 0.52 to 0.70 dB dark (extracted, ``signoff sim
+   signoff/mudif.toml cutoff noise -j 8``).
+
+The third is the design. The cutoff row holds at every corner (4.75 to 5.16 MHz), and the ripple
+row stays in ``signoff/pending``. The arithmetic of what is left: the leak is the product of the
+gm difference of an output pair at full scale and int1's common-mode voltage, and that voltage is
+the common-mode current over about 70 uS of the pair's common-mode conductance and the nodes'
+3.2 pF. Halving it needs about 200 uS more of common-mode conductance at node 1 (the ideal
+conductance above), which an input pair would add as noise on node 1, or output devices at about
+twice the current for the same gm, which the node window at 1.425 V and 85 C does not hold.
+
+Noise, three attempts on the third core (``noise`` bench, worst of 0 and 20 uA):
+
+1. The first cut: 25.3 nA dark and 25.5 nA with 20 uA at tt and code 4 (schematic). Shares at tt:
+   output devices 35% thermal and 27% flicker, input pairs 16% and 7%, CMFF copies 7%, input sources
+   5%, load 3%.
+2. Output devices at 12 uA, W = 3.2, L = 4 um (13 um2 against flicker): 23.7 nA at tt, 20.5 to
+   28.5 nA dark over the corners, 33.1 nA at ss_hot with 20 uA, where devices ran into triode
+   (schematic, ``signoff sim ... cutoff noise wake stab --schematic -j 4``).
+3. The design of ripple attempt 3: 23.6 nA at tt, 22.1 to 27.6 nA over the corners, ss_hot worst
+   (extracted). Shares at ss_hot: output devices 41% thermal and 23% flicker, input pairs 15% and
+   4%, CMFF copies 9%, input sources 4%, load 3%.
+
+At ss_hot the third gives 761 nA2 against the 625 nA2 of 25 nA. Of the 136 nA2 that are left, the
+output devices' flicker (175 nA2) halves with twice their gate area, at the price of about 8% more
+node capacitance and g_me, which takes back about 25 nA2 of thermal noise; k_o from 0.85 to 0.9
+takes about 15 nA2 off their thermal part. That comes to about 25.5 nA, so node scaling at int2 and
+int3 (a second core, drawn from its own table) is the lever that remains. The row stays in
+``signoff/pending``.
+
+Trim string for the third core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the output devices at gm/ID 6.5 the search chose code 2 at tt and code 0 at ff_cold, at the
+end of the range (``cutoff`` bench, extracted). The whole string was made one step longer, and tt
+now chooses code 4, the slow corners code 6 and the fast corners code 1.
+
 Layout
 ------
 
@@ -295,52 +423,69 @@ stub from the other side (LVS, first run of this floorplan). The risers of the n
 gates now lie furthest east, every stub marks the risers that it reaches, and an array row moves
 south until its stub keeps 0.9 um from every other stub on those risers.
 
+Third floorplan
+~~~~~~~~~~~~~~~
+
+The third core places each floating gate's devices on the inner edge of its own coupling array and
+its reset switches on the outer edge, runs ``fgrst``, ``fgrstb`` and the levels on trunks around the
+core and ``clamp`` and ``clampb`` in one channel in the middle, and reads every size, net and unit
+count from ``ip/mudif_intcore.spice``. Its first version put the extracted cutoff 8.1% below the
+schematic's at code 4 and tt; grouping the input array's columns cut the coupling between ``inp``
+and ``inn`` from 32 to 7 fF, wider track spacing brought the gap to 5.5%, and every gate couples
+at most 0.11 fF to the reset and clamp lines (``signoff extract``, ``cutoff`` bench at code 4).
+When the CMFF copies were widened, the script stopped on its own check that a gate's leg would run
+into its array, and the CMFF array got a third row until the copies came back to W = 5 um. Output
+devices of W = 4.8 um, tried once, drew a short between ``vs`` and ``fgrst`` that the script's
+checks did not catch and LVS did; that size was not kept. ``make parasitics`` records the gap of
+the present core in ``doc/layout_parasitics.rst``.
+
 Model
 -----
 
-The model bench holds each integrator and the load at the channel's operating point and fits
-each port's admittance between 100 kHz and 20 MHz, where the measured conductances, g_me and
-capacitances vary by less than 0.5% (model bench at tt, extracted core). Three faults were found
-while it was first built, each in a ``signoff sim ... model --corner tt`` run.
+The model bench holds each integrator block at the channel's operating point, and on the third
+core int1's block includes its common-mode loop, because the loop sets int1's common-mode
+admittance. Each block is a table measured over both halves of every port, the own node's and the
+drains', differential and common mode. Each port's static bend is a polynomial of order 4 in its
+node's and its drains' differential and common-mode voltages, fitted to a multi-tone sweep with
+int1's loop cut and each core's CMFF sense node held, and the distortion is solved by harmonic
+balance. Four faults were found on the way, each in a ``signoff sim ... model --corner tt`` run.
 
 Static shapes from the turns of the sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first quasi-static sweep took every sample of each pass, and the rising pass began exactly
 at the turn where the capacitive current of the node had not yet built up. The mean of the two
-passes then held a spike of about 0.9 uA at 0 V, the fitted even terms scaled with each node's
-capacitance, and the model's THD read -34 dB. The samples within 50 ns after each turn are now
-left out, the fitted node current is the straight line of its -1.1 uS conductance, and the THD
-reads -52.5 dB at tt.
+passes then held a spike of about 0.9 uA at 0 V and the model's THD read -34 dB. The samples
+within 50 ns after each turn were left out. The multi-tone sweep that replaced it keeps every term
+up to third order on tones of its own.
 
 Drains excited together
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The first model took each drain's admittance from one AC run that moved every drain of every
 integrator at once, and kept only the diagonal. A drain couples back through its C_gd onto the
-output gate that all pairs of its integrator share, so the pairs' drains loaded one another,
-and the model's DC transimpedance came out 1.3% low, with every node's current balance off by
-0.2 to 0.4% when the channel's own node voltages were put in. Each pair name is now excited in a
-run of its own, every integrator is a full port admittance, and the DC transimpedance agrees
-within 0.5% at every corner, with the cutoff within 0.9 to 2.8%.
+output gate that all pairs of its integrator share, so the pairs' drains loaded one another, and
+the DC transimpedance came out 1.3% low. Each pair name is now excited in a run of its own.
 
-Operating point of the blocks
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The blocks were first held at the node voltages where the settle transient ended, which lie up to
-4 mV from the held channel's own operating point. They are now held at the voltages that the
-channel's AC deck writes after its operating point. This moved the model's cutoff by less than
-0.1%, so it did not cause the errors above.
-
-Distortion against the transistors
+Differential fit of the third core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model gives -52.5 dB of THD at tt for 10 uA peak of differential input at 1 MHz about
-10 uA. A scratch transient of the whole channel at tt and code 4, run by hand and not kept, gave
--48.4 dB for the same input (second harmonic -48.7 dBc, third -59.8 dBc) and -43.7 dB for the
-photocurrent applied single-ended. The model takes each port's bend against its own node's
-differential voltage only, so it leaves out the common mode and the drains' own swing, and it
-understates the distortion by about 4 dB. The stretch row is met by both.
+On the third core every node sits off balance at 10 uA, so a node's common mode turns into an 11
+to 13 uS differential current, and the channel's AC run drives ``inp`` alone. A differential-only
+fit of conductance and capacitance gave 4.548 MHz against the transistors' 4.816 MHz at tt (5.6%
+low, schematic). The blocks are now tables over both halves of every port, and the model's cutoff
+lies within 0.15% of the transistors' at every corner (``signoff run``, extracted).
+
+Common mode at twice the tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without the CMFF mirror's own transfer in the model, the common mode at twice the tone came out 4
+to 10 times low at every node, because the mirror cancels the even-order current only at low
+frequency. The sense copies' current now passes through the mirror's measured transfer, and the
+common mode at twice the tone agrees within 4%. The model still takes int1's common-mode loop as
+linear: node 1's common mode at twice the tone is 6.3 mV on transistors against 4.4 mV in the
+model, so its single-ended second harmonic reads about 2 dB high (``make thd`` records both in
+``doc/model_records.rst``).
 
 Planted circuit fault
 ~~~~~~~~~~~~~~~~~~~~~

@@ -230,3 +230,101 @@ schematics, from the last whole ``signoff run signoff/mudif.toml`` unless the ro
      - medium
      - One core with one ratio.
      - LVS of the one drawn core in ``signoff/mudif_intcore.toml``, used by all three integrators.
+
+Third review
+------------
+
+The drawn and extracted second build was read as a whole, with its noise shares by role and node,
+its ripple curves at ss_hot and ff_cold, transistor distortion transients and held-out cases, and
+the revised plan, which describes the third core, was read once more by a reviewer who had no part
+in it. Its findings are numbered 27 to 38. Each covering run below is on the extracted third core
+with the other blocks as schematics, from the last whole ``signoff run signoff/mudif.toml`` unless
+the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Noise 33.2 nA at tt and 39.7 nA at ss_hot after three attempts on the second core; the
+       photocurrent's common mode landed in int1's input pair, and every output branch carried three
+       noisy devices.
+     - high
+     - Third core: pfet CMFF copies as the drains' only sources, int1's common mode held by its own
+       loop, input pairs in strong inversion; three recorded attempts on it.
+     - ``noise`` row at five corners with each role's share; three attempts in
+       ``doc/design_notes.rst``; the row stands in ``signoff/pending``.
+   * - 28
+     - Ripple 1.02 dB at ss_hot with 20 uA; the loss moved 2.6 times between ff_cold and ss_hot, the
+       weak-inversion pair's gm 1.26 times.
+     - high
+     - A small net loss at every corner's code, set by the Q units, with int1's pair current held by
+       the loop.
+     - ``ripple`` row at five corners, 0 and 20 uA; the stab bench prints each integrator's net
+       conductance (``gnet_int1_us`` to ``gnet_int3_us``). The row stands in ``signoff/pending``
+       for the common mode of the photocurrent, which the third core let into the signal
+       (``doc/design_notes.rst``).
+   * - 29
+     - The extracted second core needed three trim codes more than its schematic.
+     - medium
+     - Each gate's devices beside its own array, short node runs, gates kept off the reset and clamp
+       lines; the extracted cutoff within 8% of the schematic's at one code.
+     - ``make parasitics`` (``doc/layout_parasitics.rst``).
+   * - 30
+     - The planted-fault stage took as long as every row together, because the model-moving fault
+       reran a walking trim search at five corners.
+     - medium
+     - A trim search of at most three AC runs in every bench, the search's own run reused for the
+       untrimmed cutoff at tt.
+     - The ``faults`` stage of ``signoff run``; the README gives the last clean run's time.
+   * - 31
+     - The model read -52.5 dB of THD where the transistors gave -48.4 dB, and -43.7 dB single-ended.
+     - medium
+     - Bends over each port's node and drains, differential and common mode, and the CMFF mirror's
+       own transfer.
+     - ``make thd`` against ``make model-records`` (``doc/model_records.rst``).
+   * - 32
+     - The -3 dB point read 0.14% low, and the short search took its step from the trim table.
+     - low
+     - A cubic through the four points around the crossing; the step taken from the search's runs.
+     - ``tests/test_measure.py`` (known third-order response) and the trim-search tests in
+       ``tests/test_benches.py``.
+   * - 33
+     - The dark offset reached 1.7 uA at the input on held-out seeds, with no figure bounding it.
+     - medium
+     - Plan budget of 1 uA, worst of 16 seeds at tt, and its main contributor named.
+     - ``cmrr`` bench prints each sample's offset and each role's estimated share
+       (``offset_sigma_*_na``); ``doc/datasheet.rst``.
+   * - 34
+     - At the clamp release with 20 uA the loop had seen only the clamped nodes, so int1's common
+       mode could peak by 70 to 111 mV.
+     - medium
+     - The loop held at its dark balance while clamp is high; int1's common mode and the tightest
+       V_DS margin judged over the first 500 ns after the release and settled.
+     - ``wake`` bench (``cm1_error_mv``, ``cm1_peak_mv``, ``vds_margin_release_mv``) at five corners.
+   * - 35
+     - I_B1 follows the code and the photocurrent's common mode does not, so at ff_cold's code 1 a
+       13 uA design leaves int1's sources 0.5 uA.
+     - high
+     - I_B1 of 18 uA at code 4 in int1; int2 and int3 on their own lines at 5 uA.
+     - ``wake`` bench (``least_source_ua``, ``least_source_release_ua``) at five corners.
+   * - 36
+     - The noise estimate at ss_hot needed node scaling that the node window at 1.425 V cannot give.
+     - high
+     - ss_hot named as the deciding corner; the next levers listed.
+     - ``noise`` row at ss_hot; the arithmetic in ``doc/design_notes.rst``.
+   * - 37
+     - A strong-inversion pair's gm tracks the loss less than the weak-inversion pair's did.
+     - medium
+     - Ripple held by a small loss rather than by tracking.
+     - ``stab`` bench's net conductance; ``ripple`` row.
+   * - 38
+     - Asleep every floating gate sat at ground, which turns a pfet mirror fully on.
+     - low
+     - The pfet mirror's gate held at vdd through its reset pair asleep (``vfgmp`` at vdd).
+     - ``powerdown_current`` row at five corners.

@@ -96,21 +96,21 @@ Distortion against the transistors
 These figures come from ``model/records.py --thd``, which ``make thd`` runs. It runs the
 ``distortion`` bench (a transient of the whole channel on transistors, woken through its reset)
 and the model bench of ``tools/corners.toml`` at tt (1.5 V, 27 C), each at the code that its own
-trim search chooses (code 1), with the schematic of the integrator core. The
+trim search chooses (code 4), with the extracted layout of the integrator core. The
 input is 10 uA peak of differential current at 1 MHz about 10 uA, read over four whole periods
 once the channel has settled. The aim is agreement within 2 dB. The model takes int1's
 common-mode loop as linear, so it leaves out the loop's own distortion of node 1's common mode,
 which only the single-ended input moves.
 
-The single-ended transistor figure, for the datasheet, is -30.5 dB of THD.
+The single-ended transistor figure, for the datasheet, is -36.7 dB of THD.
 
 THD in dB:
 
 ==========================  ===========  =====  ===================
 input                       transistors  model  model - transistors
 ==========================  ===========  =====  ===================
-differential                -36.2        -36.3  -0.1               
-single-ended, all into inp  -30.5        -29.1  +1.3               
+differential                -42.5        -42.2  +0.3               
+single-ended, all into inp  -36.7        -36.0  +0.7               
 ==========================  ===========  =====  ===================
 
 Second and third harmonics in dBc:
@@ -118,6 +118,6 @@ Second and third harmonics in dBc:
 ==========================  ==============  ========  ==============  ========
 input                       H2 transistors  H2 model  H3 transistors  H3 model
 ==========================  ==============  ========  ==============  ========
-differential                -36.7           -36.8     -46.0           -46.4   
-single-ended, all into inp  -32.5           -30.1     -35.1           -36.3   
+differential                -43.0           -42.7     -51.9           -52.1   
+single-ended, all into inp  -37.3           -36.5     -45.7           -45.1   
 ==========================  ==============  ========  ==============  ========

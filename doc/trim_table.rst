@@ -23,56 +23,56 @@ at 27 C and 1.5 V. The trim error is the trimmed cutoff's distance from 5.0 MHz.
      - 1.575 V (%)
      - Trim error (%)
    * - ss, high
-     - 4.22
+     - 4.18
      - 6
-     - 4.82
+     - 5.02
+     - +1.9
+     - -4.1
+     - -1.2
      - +1.1
-     - -4.1
-     - -1.8
-     - +1.5
-     - 3.8
-   * - ss, low
-     - 5.97
-     - 2
-     - 4.90
-     - -0.1
-     - -2.2
-     - -1.6
-     - +1.5
-     - 2.0
-   * - tt, high
-     - 4.36
-     - 6
-     - 4.98
-     - +1.5
-     - -4.1
-     - -1.7
-     - +1.4
      - 0.4
-   * - tt, low
-     - 6.16
-     - 1
-     - 4.66
-     - -0.4
-     - -1.4
-     - -1.5
-     - +1.5
-     - 7.1
-   * - ff, high
-     - 4.52
-     - 5
-     - 4.73
+   * - ss, low
+     - 6.32
+     - 2
+     - 5.20
+     - +0.5
+     - -2.5
+     - -1.2
      - +1.1
-     - -3.2
-     - -1.5
-     - +1.2
-     - 5.5
-   * - ff, low
-     - 6.36
+     - 4.0
+   * - tt, high
+     - 4.25
+     - 6
+     - 5.08
+     - +2.0
+     - -4.1
+     - -1.1
+     - +1.0
+     - 1.6
+   * - tt, low
+     - 6.40
      - 1
-     - 4.82
-     - +0.1
-     - -1.6
-     - -1.3
-     - +1.2
-     - 3.6
+     - 4.81
+     - -0.1
+     - -1.7
+     - -1.2
+     - +1.1
+     - 3.8
+   * - ff, high
+     - 4.33
+     - 6
+     - 5.15
+     - +2.4
+     - -4.3
+     - -1.0
+     - +1.0
+     - 3.0
+   * - ff, low
+     - 6.48
+     - 1
+     - 4.91
+     - +0.4
+     - -1.9
+     - -1.1
+     - +1.1
+     - 1.9
