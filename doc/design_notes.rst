@@ -491,6 +491,7 @@ Planted circuit fault
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/faults/int3_capacitor_decimal.patch`` draws int3's integrating capacitors 316 um wide in
-place of 31.6 um. In a ``signoff sim ... model --corner tt`` run on a patched copy the model's
-cutoff fell from 5.07 to 1.09 MHz with the channel's at 1.09 MHz and code 7, and the sign-off
-run catches it by the cutoff row.
+place of 31.6 um. In a ``signoff sim signoff/mudif.toml model --corner tt`` run on a patched copy
+of the third core the model's cutoff fell to 1.028 MHz with the channel's at 1.029 MHz and code 7,
+against 5.13 MHz at code 4 unpatched, and the sign-off run catches it by the cutoff row. Its
+three-run trim search keeps that run short: the faults stage of the whole run took 315 s.

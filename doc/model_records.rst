@@ -22,21 +22,21 @@ Cutoff over the trim codes
 
 These figures come from ``model/records.py``, which ``make model-records`` runs. It runs the
 model bench at tt (1.5 V, 27 C) with each trim code forced through the corners of
-``tools/corners.toml``, with the schematic of the integrator core. The transistors'
+``tools/corners.toml``, with the extracted layout of the integrator core. The transistors'
 cutoff is the channel's AC run, and the model's comes from the block simulations at the same
 code.
 
 ====  =================  ===========  =========  =================  ==============
 code  transistors (MHz)  model (MHz)  error (%)  model ripple (dB)  model THD (dB)
 ====  =================  ===========  =========  =================  ==============
-0     4.414              4.414        0.01       2.07               -32.8         
-1     4.816              4.814        0.06       1.78               -36.3         
-2     5.265              5.260        0.09       1.52               -40.3         
-3     5.753              5.753        0.01       1.30               -44.6         
-4     6.290              6.291        0.01       1.11               -49.1         
-5     6.859              6.860        0.01       0.93               -52.7         
-6     7.485              7.476        0.12       0.76               -53.4         
-7     8.134              8.138        0.05       0.61               -51.4         
+0     3.528              3.530        0.06       1.03               -22.6         
+1     3.866              3.864        0.05       0.95               -26.1         
+2     4.255              4.251        0.09       0.86               -30.8         
+3     4.689              4.684        0.10       0.80               -36.3         
+4     5.162              5.158        0.08       0.74               -42.2         
+5     5.673              5.672        0.02       0.68               -48.4         
+6     6.225              6.223        0.04       0.60               -53.8         
+7     6.827              6.820        0.10       0.54               -54.4         
 ====  =================  ===========  =========  =================  ==============
 
 Distortion
@@ -54,11 +54,11 @@ Differential:
 =========  =======  =======  =====  =====  =====  =====
 peak (uA)  0.1 MHz  0.3 MHz  1 MHz  2 MHz  3 MHz  4 MHz
 =========  =======  =======  =====  =====  =====  =====
-2          -68.3    -67.9    -63.5  -54.1  -48.1  -49.5
-5          -60.0    -59.6    -55.5  -46.1  -40.2  -41.5
-10         -53.1    -52.8    -49.1  -39.8  -34.2  -35.6
-15         -48.3    -48.1    -45.2  -35.9  -30.8  -32.3
-20         -44.4    -44.4    -42.0  -32.9  -28.4  -30.0
+2          -70.0    -68.7    -56.7  -46.9  -45.7  -46.3
+5          -61.8    -60.5    -48.6  -38.9  -37.8  -38.4
+10         -54.8    -53.9    -42.2  -32.7  -31.8  -32.4
+15         -50.0    -49.4    -38.0  -29.0  -28.3  -28.9
+20         -46.0    -45.7    -34.7  -26.3  -25.9  -26.5
 =========  =======  =======  =====  =====  =====  =====
 
 Single-ended:
@@ -66,11 +66,11 @@ Single-ended:
 =========  =======  =======  =====  =====  =====  =====
 peak (uA)  0.1 MHz  0.3 MHz  1 MHz  2 MHz  3 MHz  4 MHz
 =========  =======  =======  =====  =====  =====  =====
-2          -66.8    -61.4    -50.4  -44.7  -43.4  -48.4
-5          -58.6    -53.3    -42.3  -36.5  -35.4  -40.5
-10         -51.9    -46.9    -35.9  -30.0  -29.3  -34.6
-15         -47.3    -42.9    -31.6  -25.5  -25.7  -31.4
-20         -43.6    -39.7    -28.0  -21.6  -23.0  -29.2
+2          -64.6    -59.6    -50.9  -39.2  -38.5  -41.3
+5          -56.5    -51.4    -42.7  -31.2  -30.5  -33.3
+10         -50.0    -44.7    -36.0  -25.0  -24.6  -27.3
+15         -45.8    -40.1    -31.0  -21.3  -21.1  -24.0
+20         -42.3    -36.1    -26.1  -18.5  -18.9  -21.8
 =========  =======  =======  =====  =====  =====  =====
 
 Noise spectrum
@@ -83,11 +83,11 @@ the load and int3's pair C.
 ====  ===========  ======  ======  ======  ======
 kHz   pA/sqrt(Hz)  node 1  node 2  node 3  output
 ====  ===========  ======  ======  ======  ======
-10    45.40        31      25      24      20    
-100   18.95        31      25      24      20    
-1000  10.91        29      28      22      21    
-1995  10.04        28      34      17      22    
-5012  11.03        17      51      20      12    
+10    37.38        35      24      22      20    
+100   16.03        33      24      22      20    
+1000  9.63         31      27      20      22    
+1995  8.94         29      34      15      23    
+5012  12.54        13      42      29      16    
 ====  ===========  ======  ======  ======  ======
 
 Distortion against the transistors

@@ -27,9 +27,10 @@ BENCHES = ["startup", "wake", "hold", "cutoff", "stab", "supply"]
 # figures worth a column besides the rows
 SHOWN = {
     "wake": ["code", "settle_us", "gate_error_input_mv", "gate_error_output_mv", "gate_error_cmff_mv",
-             "vcm_error_mv", "least_copy_ua", "vds_margin_mv", "output_mv"],
+             "level_error_fgmp_mv", "vcm_error_mv", "least_copy_ua", "least_source_ua", "cm1_error_mv",
+             "cm1_peak_mv", "vds_margin_mv", "vds_margin_release_mv", "output_mv"],
     "cutoff": ["code", "f3db_mhz", "ripple_db", "untrimmed_mhz"],
-    "stab": ["code", "pm_deg", "vcm_load_step_mv"],
+    "stab": ["code", "pm_deg", "vcm_load_step_mv", "gnet_int1_us", "gnet_int2_us", "gnet_int3_us"],
     "hold": ["code", "droop_mv", "node_drift_mv"],
     "startup": ["t_ns"],
     "supply": ["idd_ua", "ipd_ua"],
