@@ -5,13 +5,16 @@ MUDIF turns the current of a laser's monitor photodiode into a differential volt
 power-control loop of a burst-mode PON transmitter. The photodiode current enters a fully
 differential third-order 0.5 dB Chebyshev lowpass with a 5.0 MHz cutoff, made of three
 current-mode integrators with multiple-input floating gates in a leapfrog, and leaves as
-10 kOhm times the photocurrent across a kit-resistor load. The channel is built in SKY130 at
-1.5 V. It sleeps between bursts, and its sequencer wakes it in 16 cycles of a 50 MHz clock.
+10 kOhm times the photocurrent across a kit-resistor load. Each integrator's output drains are
+sourced by pfet copies on one floating-gate CMFF mirror, and int1's input common mode is held by
+a loop of its own, so the common mode of the single-ended photocurrent flows into int1's input
+sources. The channel is built in SKY130 at 1.5 V. It sleeps between bursts, and its sequencer
+wakes it in 16 cycles of a 50 MHz clock.
 
 Every figure below comes from one ``signoff run signoff/mudif.toml -j 8`` of the present
 sources at the five locked corners, with the integrator core simulated from its extracted
-layout (capacitance only) in all three integrators and the bias, drivers and load as
-schematics. A figure marked *model* comes from the Python model in ``model/``, whose parameters
+layout (capacitance only) in all three integrators and the bias, common-mode loop, drivers and
+load as schematics. A figure marked *model* comes from the Python model in ``model/``, whose parameters
 the same bench takes from block simulations at that corner. Noise figures are estimates from
 ``.noise``, because ngspice has no periodic noise analysis.
 
@@ -28,7 +31,7 @@ outp, outn out       differential output into 0.5 pF each
 clk        in        50 MHz sequencer clock
 rst_n      in        sequencer reset, asynchronous assert, synchronous release
 enable     in        wakes the channel; synchronised in the sequencer
-trim[2:0]  in        bias code; each code moves the cutoff by about 7.9%
+trim[2:0]  in        bias code; each code moves the cutoff by about 8.5%
 ready      out       high once the clamps open; falls with the synchronised enable
 ========== ========= ==============================================================
 
@@ -66,12 +69,18 @@ gates, and opens the node clamps one cycle later. ``ready`` rises with the clamp
 Wake (schematic blocks, extracted core)        tt      ss_cold ff_hot  ss_hot  ff_cold
 ============================================== ======= ======= ======= ======= =======
 enable to ``ready`` (us)                       0.41    0.41    0.41    0.41    0.41
-enable to output within 1%, 20 uA (us)         0.83    0.85    0.84    0.85    0.83
-``ready`` to output within 1% (us)             0.42    0.44    0.44    0.45    0.43
+enable to output within 1%, 20 uA (us)         0.94    0.74    1.50    0.83    1.15
+``ready`` to output within 1% (us)             0.54    0.34    1.10    0.42    0.74
+int1's common mode after the release (mV)      2.2     1.1     6.5     1.8     9.2
+its peak in the first 500 ns (mV)              60      5       133     6       107
 ============================================== ======= ======= ======= ======= =======
 
-The limit on the wake is 2.5 us. The picture shows the wake at tt, with the sequencer
-co-simulated in Icarus through ngspice's d_cosim:
+The limit on the wake is 2.5 us. int1's common mode is read against its clamped value just
+before the clamps open. While the clamps are closed the common-mode loop is held at its dark
+balance, so the 10 uA common mode of a 20 uA photocurrent lands on the loop at the release, and
+at the fast corners the node's common mode peaks by about 0.1 V before the loop brings it back.
+The picture shows the wake at tt, with the sequencer co-simulated in Icarus through ngspice's
+d_cosim:
 
 .. image:: mudif_wake.png
 
@@ -85,7 +94,7 @@ code that the search chose and the cutoff at 10 uA with code 4 (untrimmed).
 =========================================== ======= ======= ======= ======= =======
 Trim (extracted core)                       tt      ss_cold ff_hot  ss_hot  ff_cold
 =========================================== ======= ======= ======= ======= =======
-untrimmed cutoff at code 4, 10 uA (MHz)     5.15    4.19    6.09    4.04    6.67
+untrimmed cutoff at code 4, 10 uA (MHz)     5.16    4.14    6.23    4.05    6.72
 chosen code                                 4       6       1       6       1
 =========================================== ======= ======= ======= ======= =======
 
@@ -98,25 +107,29 @@ Figures at the corners
 =============================================== =========== ====== ======= ====== ====== ======= ========
 Row                                             Limit       tt     ss_cold ff_hot ss_hot ff_cold Source
 =============================================== =========== ====== ======= ====== ====== ======= ========
-Wake, enable to 1% of final, 20 uA (us)         at most 2.5 0.83   0.85    0.84   0.85   0.83    channel
-Cutoff, worst of 0 and 20 uA (MHz)              4.4 to 5.6  5.19   4.78    4.80   4.51   5.32    channel
-Passband ripple, worst of 0 and 20 uA (dB)      at most 1.0 0.64   0.68    0.64   1.02   0.98    channel
-Floating-gate droop over 100 us (mV)            at most 5   0.10   0.09    0.22   0.16   0.11    channel
-CMRR, 16 mismatch samples, worst (dB)           at least 25 27.5                                 channel
-Supply current, dark, code 4 (uA)               at most 530 516    355     793    475    585     channel
-Power-down current (uA)                         at most 2   0.001  0.0003  0.26   0.006  0.0006  channel
-Input noise, 10 kHz to 5 MHz (nA rms)           at most 25  33.2   32.1    33.7   39.7   28.5    channel
-1 MHz over 20 MHz gain (dB)                     at least 30 46.3   47.8    47.6   48.5   47.8    channel
-Worst loop phase margin (deg)                   at least 60 72.8   81.7    61.3   78.7   64.9    channel
-Bias start-up to 95% (ns)                       at most 250 22.1   33.3    16.3   29.9   16.3    channel
-Model cutoff against the transistors (%)        at most 5   1.58   1.85    1.74   0.93   2.84    model
-THD, 10 uA peak differential at 1 MHz (dB)      stretch -40 -52.5  -53.6   -48.2  -53.5  -51.0   model
+Wake, enable to 1% of final, 20 uA (us)         at most 2.5 0.94   0.74    1.50   0.83   1.15    channel
+Cutoff, dark (MHz)                              4.4 to 5.6  5.13   5.06    4.86   4.75   4.99    channel
+Cutoff, 20 uA (MHz)                             4.4 to 5.6  5.16   5.15    4.81   4.78   5.12    channel
+Passband ripple, dark (dB)                      at most 1.0 0.53   0.60    0.55   0.70   0.52    channel
+Passband ripple, 20 uA (dB)                     at most 1.0 1.15   1.21    1.15   0.68   1.60    channel
+Floating-gate droop over 100 us (mV)            at most 5   0.20   0.29    0.21   0.19   0.12    channel
+CMRR, 16 mismatch samples, worst (dB)           at least 25 42.8                                 channel
+Supply current, dark, code 4 (uA)               at most 530 312    207     495    290    353     channel
+Power-down current (uA)                         at most 2   0.001  0.0003  0.18   0.005  0.0005  channel
+Input noise, 10 kHz to 5 MHz, worst (nA rms)    at most 25  23.6   23.0    24.8   27.6   22.1    channel
+1 MHz over 20 MHz gain (dB)                     at least 30 43.6   44.2    45.0   45.4   44.9    channel
+Worst loop phase margin (deg)                   at least 60 74.0   81.8    63.1   80.0   66.2    channel
+Bias start-up to 95% (ns)                       at most 250 22.1   33.3    16.2   29.8   16.3    channel
+Model cutoff against the transistors (%)        at most 5   0.08   0.06    0.06   0.09   0.004   model
+THD, 10 uA peak differential at 1 MHz (dB)      stretch -40 -42.2  -41.7   -38.1  -44.8  -30.7   model
 =============================================== =========== ====== ======= ====== ====== ======= ========
 
 *channel* means the whole channel as transistors, with the extracted core and the other blocks
 as schematics. The limit on the supply current holds at tt only. The CMRR row is judged at tt
 on 16 fixed-seed mismatch samples. The supply bench runs at code 4 at every corner, so the
-slow corners, which run at code 6 when trimmed, draw more than this table gives.
+slow corners, which run at code 6 when trimmed, draw more than this table gives. The worst
+phase margin is of the vcm buffer at the fast corners; int1's and int3's loops keep 89 degrees
+and int1's common-mode loop 82 degrees or more, dark and with 20 uA.
 
 The sequencer's own rows are met: its self-checking testbench reports 0 failures (reset test
 included), and the stock OpenROAD flow for sky130hd routes it with 0 violations and leaves
@@ -132,14 +145,14 @@ pairs, so it moves with the resistor's process and temperature.
 =================================================== ======= ======= ======= ======= =======
 At 10 uA, trimmed code                              tt      ss_cold ff_hot  ss_hot  ff_cold
 =================================================== ======= ======= ======= ======= =======
-DC transimpedance, transistors (kOhm)               9.55    10.66   8.43    10.14   8.22
-DC transimpedance, model (kOhm)                     9.51    10.61   8.40    10.11   8.18
-cutoff, transistors (MHz)                           5.15    4.96    4.96    4.59    5.21
-cutoff, model (MHz)                                 5.07    4.87    4.88    4.55    5.06
-ripple, transistors (dB)                            0.55    0.58    0.55    0.88    0.74
-ripple, model (dB)                                  0.66    0.66    0.67    0.98    0.59
-input noise, model (nA rms)                         33.3    32.1    33.8    38.8    28.5
-floating-gate droop over 100 us, model (mV)         0.10    0.09    0.22    0.16    0.11
+DC transimpedance, transistors (kOhm)               9.72    10.76   8.63    10.81   8.30
+DC transimpedance, model (kOhm)                     9.71    10.75   8.62    10.80   8.29
+cutoff, transistors (MHz)                           5.16    5.11    4.85    4.79    4.96
+cutoff, model (MHz)                                 5.16    5.11    4.85    4.78    4.96
+ripple, transistors (dB)                            0.74    0.71    0.78    0.58    0.90
+ripple, model (dB)                                  0.74    0.71    0.78    0.59    0.90
+input noise, model (nA rms)                         23.0    22.1    23.8    27.1    19.5
+floating-gate droop over 100 us, model (mV)         0.11    0.10    0.21    0.16    0.12
 =================================================== ======= ======= ======= ======= =======
 
 .. image:: mudif_response.png
@@ -147,47 +160,60 @@ floating-gate droop over 100 us, model (mV)         0.10    0.09    0.22    0.16
 Model against the transistors
 -----------------------------
 
-The model builds each integrator as a measured port admittance: the own node's conductance and
-capacitance, each pair's g_me and drain admittance, and the coupling of the drains back onto
-the shared output gate. The model bench measures these on the three integrators and the load,
-each held at the channel's own operating point with its gates held at their reset values. The
-leapfrog's node equations then combine the blocks by the wiring of ``mudif_filter``, with the
-photodiode's 2 pF on node 1. The same bench takes each port's static current from a
-quasi-static sweep in transient (a floating gate has no DC path), each port's noise density
-from ``.noise``, and each gate's leakage at the operating point.
+The model builds each integrator, and the load, as a measured table of its port admittance over
+both halves of every port, differential and common mode, at the channel's own operating point with
+the gates held at their reset values; int1's block includes its common-mode loop. The leapfrog's
+node equations then join the blocks by the wiring of ``mudif_filter``, with the photodiode's 2 pF
+on node 1. Each port's static current beyond its linear term is a polynomial in its node's and
+drains' differential and common-mode voltages, fitted to a multi-tone sweep, and the distortion is
+solved by harmonic balance. The same bench takes each port's noise density from ``.noise`` and
+each gate's leakage at the operating point.
 
-The model's cutoff lies within 0.9 to 2.8% of the transistors', always below them, and its
-DC transimpedance within 0.5%. The model is differential only, so it leaves out the common
-mode of the single-ended photocurrent and any conversion of it into the differential signal.
-The model's noise agrees with the
-noise bench within 1% at tt (33.3 nA at 10 uA against 33.0 and 33.2 nA at 0 and 20 uA).
-
-A scratch transient of the whole channel at tt and code 4, run by hand outside CI and not
-kept, gave -48.4 dB of THD for a differential
-input of 10 uA peak at 1 MHz about 10 uA, against the model's -52.5 dB, so the model
-understates the distortion by about 4 dB. With the photocurrent applied single-ended
-(10 uA plus 10 uA peak into ``inp``), the same transient gave -43.7 dB, most of it second
-harmonic. The longer records (cutoff over every code, distortion over amplitude and frequency,
-the noise spectrum by node) are in ``doc/model_records.rst``.
+The model's cutoff lies within 0.1% of the transistors' and its DC transimpedance within 0.2%. At
+tt and code 4 a transient of the whole channel on transistors gives -42.5 dB of THD for 10 uA peak
+of differential input at 1 MHz about 10 uA, against the model's -42.2 dB, and -36.7 dB with the
+photocurrent applied single-ended (10 uA plus 10 uA peak into ``inp``), against the model's
+-36.0 dB (``make thd``, extracted core). The single-ended figure is the one that a photodiode
+gives: its second harmonic comes from the common mode at int1, which the unequal sides of each
+output pair turn into signal. The longer records (cutoff over every code, distortion over
+amplitude and frequency, the noise spectrum by node) are in ``doc/model_records.rst``.
 
 Noise
 -----
 
 .. image:: mudif_noise.png
 
-At tt with code 4 the noise bench gives 33.0 nA rms at 0 uA and 33.2 nA at 20 uA. Its shares
-of the output noise power by role, and the reasons the row is missed, are in
-``doc/design_notes.rst``.
+At tt with code 4 the noise bench gives 23.6 nA rms, dark and with 20 uA, and ss_hot at code 6
+gives 27.6 nA, above the limit of 25 nA. At ss_hot the output devices give 41% of the noise power
+as thermal and 23% as flicker noise, the input pairs 15% and 4%, the CMFF copies 9%, int1's and
+the other input sources 4%, and the load 3%; the common-mode loop and the bias add nothing to the
+differential output. The attempts made on the row are in ``doc/design_notes.rst``.
+
+Dark offset
+-----------
+
+The dark output offset, referred to the input, is at most 852 nA over the 16 fixed-seed mismatch
+samples of the CMRR row at tt (``cmrr`` bench, extracted core), against the plan's 1 uA. The same
+bench estimates its spread from each device's gm at the operating point, the kit's threshold
+mismatch coefficient over the square root of its gate area, and the transfer of a current at the
+device's node to the output. That estimate is 351 to 383 nA rms over the samples, and its largest
+part is the CMFF copies (233 to 255 nA), ahead of the output devices (195 to 209 nA), the input
+sources (151 to 172 nA) and the input pairs (85 to 92 nA). The copies are pfet_01v8_lvt, whose
+coefficient in the kit (10.9 mV um) is about three times the nfet_01v8's.
 
 Area
 ----
 
-The integrator core is drawn: 208 x 154 um (0.032 mm2), DRC and LVS clean in
-``signoff/mudif_intcore.toml``. The rest of the channel is not drawn. Its area is estimated at
-about 0.14 mm2: three cores (0.096 mm2), the integrating capacitors of int2 and int3 at 1.3 times
-their plate area (0.004 mm2), the load at 1.5 times its devices' area (0.003 mm2), the bias and
-drivers at four times theirs (0.014 mm2), the sequencer at its 50 x 50 um die from the stock
-flow (0.0025 mm2), and 15% for wiring between blocks.
+The integrator core is drawn: 225.7 x 97.5 um (0.022 mm2), DRC and LVS clean in
+``signoff/mudif_intcore.toml``, and its extracted cutoff lies 5.6% below its schematic's at code 4
+and tt (``doc/layout_parasitics.rst``). The rest of the channel is not drawn. Its area is
+estimated at about 0.11 mm2: three cores (0.066 mm2), the integrating capacitors of int2 and int3
+at 1.3 times their plate area (0.004 mm2), the common-mode loop at three times its devices' and
+capacitors' area (0.005 mm2), the load at 1.5 times its devices' area (0.003 mm2), the bias and
+drivers at four times theirs (0.013 mm2), the sequencer at its 50 x 50 um die from the stock flow
+(0.0025 mm2), and 15% for wiring between blocks.
+
+.. image:: mudif_intcore.png
 
 Rows not met
 ------------
@@ -195,18 +221,16 @@ Rows not met
 ============================= ================================ ============================================
 Row or budget                 Best figure                      Reason
 ============================= ================================ ============================================
-Passband ripple               1.02 dB at ss_hot with 20 uA     the input pair's Q compensation drifts with
-                                                               temperature and photocurrent further than
-                                                               one coupling ratio can hold
-Input noise                   28.5 to 39.7 nA (33.2 at tt)     the CMFF copies' current floor and the
-                                                               output devices that carry the signal set
-                                                               every node's noisy gm
-vfgm settling at the reset    1.13 mV at ss_cold (1 mV)        vcm's start-up overshoot pulls the CMFF
-                                                               gates down before the fall of fgrst
-CMFF copy floor               1.39 uA at ff_cold (2 uA)        code 1 at 20 uA leaves int1's copies less
-Trim budget                   9.9% (9%)                        half a step plus the drift to 85 C
-Crossings                     see ``doc/crossings.rst``        copy floor and ripple at code 0, V_DS
-                                                               margin at ff, 85 C, 1.425 V
+Passband ripple               1.60 dB at ff_cold with 20 uA    the unequal gm of each output pair's sides
+                              (0.52 to 0.70 dB dark)           at full scale turns int1's common mode
+                                                               into signal near the band edge
+Input noise                   27.6 nA at ss_hot (23.6 at tt)   the output devices, set by g_me, give 64%
+                                                               of the power at ss_hot
+Node loading                  net -0.88 to +0.31 uS a side     the devices' own loading is several uS,
+                                                               cancelled by the Q compensation
+V_DS margin after release     21.7 mV at ff_hot (50 mV)        int1's common-mode peak at the release
+Crossings                     see ``doc/crossings.rst``        ripple, and the code-0 crossing's source
+                                                               current and common mode
 ============================= ================================ ============================================
 
 Each of these stands in ``signoff/pending`` with its figures, and the attempts made on the
