@@ -289,8 +289,9 @@ L = 4 um. The mirror sat at 0.56 V and the pair's source at 0.71 V, so the pair 
 (V_SD 0.18 V against V_dsat 0.20 V), the stage gained about 3, and int1's common mode settled
 23 mV above its reset value with 20 uA (scratch ``ch``). The gates are now reset to ``vfgmp``,
 about one pfet V_SG below vdd, and the tail runs from a low-density diode of its own, so the pair
-keeps 0.2 V or more over V_dsat at every locked corner. The loop now holds int1's node common mode
-within 2.7 mV of its reset value with 20 uA (``wake`` bench, extracted, five corners).
+keeps 0.2 V or more over V_dsat at every locked corner. With its crossing at 1.2 MHz the loop held
+int1's node common mode within 2.7 mV of its reset value with 20 uA, and at 0.3 MHz (ripple attempt
+3 below) within 9.2 mV, at ff_cold (``wake`` bench, extracted, five corners).
 
 vbpi late at the clamp release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
