@@ -59,9 +59,9 @@ derate. The drawn core passes DRC and LVS in its own configuration, `signoff/mud
 (`doc/layout_parasitics.rst`). The noise figure is an estimate from `.noise`, because ngspice has
 no periodic noise analysis. The model rows come from the Python model in `model/`, whose
 parameters the model bench takes from block simulations of the three integrators and the load at
-the same corner and code. The whole run of both configurations took 14.5 minutes on 8 cores
-(13 minutes for the channel, of which the planted faults took 222 s, and 1.3 minutes for the drawn
-core).
+the same corner and code. The last clean `.ci/run`, on a fresh clone with an empty HOME and 8
+idle cores, took 15.9 minutes from start to verdict, with the virtual environment, the tests and
+both sign-off runs (the channel's planted faults took 256 s of it).
 
 `doc/datasheet.rst` is the user guide, with the transimpedance, wake, trim, offset and area
 figures and the plots. The untrimmed spread and the drift of a fixed code are in
