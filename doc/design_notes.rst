@@ -380,6 +380,17 @@ takes about 15 nA2 off their thermal part. That comes to about 25.5 nA, so node 
 int3 (a second core, drawn from its own table) is the lever that remains. The row stays in
 ``signoff/pending``.
 
+Benches on the third core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two benches stopped on the third core's first whole runs. The wake bench refused an extracted
+dummy whose four terminals sit on pair C's rail ``vddc``, because the roles knew only vss and vdd
+as a dummy's net; a dummy on any one rail is now a dummy (``tests/test_benches.py``). The cmrr
+bench's offset estimate looked for the kit's mismatch coefficients in the fet parameter file of
+the corner, which holds none, and all 16 samples failed in ``signoff run``; it now reads them from
+the global model file that the corner's header includes, with the header's mismatch factor, and a
+test feeds it a file without them, which must fail.
+
 Trim string for the third core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

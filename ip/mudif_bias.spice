@@ -2,7 +2,8 @@
 .subckt mudif_bias vdd vss en enb fgrst fgrstb clamp clampb trim0 trim1 trim2 vbp vnd vbpi2 vfgi1 vfgi2 vfgo vfgmp vcm vcmsense
 
 * constant-gm core
-* xnb is the output device at its current (8 uA at gm/ID 8.1), so their gm follows 1/R.
+* xnb runs at 8 uA and gm/ID 8.1, near the output devices' 6.5, so their gm follows 1/R. A
+* twin at the output devices' own density tracked the cutoff worse at 85 C, not better.
 * The core pfets run at 1 uA/um and L = 2 um to keep xna out of triode at ss and -20 C, and
 * carry little gate capacitance, so the core settles within about 50 ns of its kick.
 xpa pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 uA at 1 uA/um, L = 2 um for a fast core
@@ -116,7 +117,7 @@ xsdb dbp clamp vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 
 * replica bias, 1 uA/um at L = 2 um
 * The replicas and their boosts take their current from vbr, whose pfets keep V_SD down to
-* about 0.25 V, because vfgm reaches 1.05 V at ss and -20 C and a vbp source would enter triode.
+* about 0.25 V, because the nfet levels reach about 1.0 V at ss and a vbp source would enter triode.
 xnr vbr vnd nrf0 vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnb, 8 uA
 xfnr0 nrf0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, the twin of each boost foot
 xpr vbr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA at 1 uA/um

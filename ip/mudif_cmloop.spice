@@ -44,8 +44,8 @@ xrcp fgc fgrstb vfgmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0
 xrrp fgr fgrstb vfgmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the twin of xrcp
 
 * tail bias, a low-density pfet diode, so the tail needs little V_SD
-* A quarter-width copy of xnb carried 18% less than a quarter of its current, which showed as
-* current through the vbpi hold into vfgmp, so the copy is whole and the mirror halves it.
+* A quarter-width copy of xnb carried 18% less than a quarter of its current and unbalanced the
+* held second stage against its diode, so the copy is whole and the mirror halves it.
 xtn ptl vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a copy of xnb, 8 uA
 xtd ptl ptl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 0.25 uA/um
 xtoff ptl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the diode off asleep

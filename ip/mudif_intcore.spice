@@ -172,6 +172,8 @@ xcxn39 fgin inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ cross unit
 xcxn40 fgin inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ cross unit
 xcxn41 fgin inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ cross unit
 * Q-compensation units, the own unit's size
+* Two units leave each node's net conductance within -0.9 to +0.3 uS a side at the locked
+* corners' codes; a third left ss_hot's cutoff where it was and raised the ripple at tt.
 xcqp1 fgip inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
 xcqp2 fgip inn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
 xcqn1 fgin inp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ Q unit
@@ -183,7 +185,8 @@ xckin1 fgin vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 xckin2 fgin vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ control unit
 
 * input sources on their own gate line
-* 2 uA/um at L = 4 um is gm/ID 3.9; int1's loop lowers them by the photocurrent's common mode.
+* int1's run at 2 uA/um, gm/ID 3.9 at L = 4 um; its loop lowers them by the photocurrent's
+* common mode.
 xmsip inp vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 uA in int1, 5 uA in int2 and int3
 xmsin inn vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 uA in int1, 5 uA in int2 and int3
 
