@@ -40,7 +40,7 @@ layout_png: layout
 gmid: venv
 	$(PYTHON) tools/gmid/sweep.py
 
-pytest: venv
+pytest: venv layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout venv

@@ -223,6 +223,16 @@ def value_at(t, y, when):
     return float(np.interp(when, t, y))
 
 
+def end_rate(t, y, length):
+    """Return how fast y still moves at the end of the record: its change over the last length
+    of time, divided by length. A record shorter than length raises MeasureError."""
+    t, y = _record(t, y, "rate")
+    y = _real(y, "rate")
+    if not length > 0:
+        raise MeasureError(f"rate over {length:g} s: the length must be positive")
+    return (float(y[-1]) - value_at(t, y, t[-1] - length)) / length
+
+
 def window(t, y, start, stop):
     """Return the samples of y from start to stop, with both ends interpolated.
 

@@ -779,8 +779,7 @@ def main():
 
     # Settle the channel and measure its transimpedance
     settle_name = "model_settle"
-    gate_values = smallsignal.settle_gates(settle_name, smallsignal.channel(PHOTO_UA, code, awake=False),
-                                           smallsignal.channel_gates())
+    gate_values = smallsignal.settle_channel(settle_name, PHOTO_UA, code)
     frequency, transimpedance = channel_response(settle_name, gate_values, code)
     channel_f3db = measure.cutoff_3db(frequency, transimpedance)
     channel_ripple = measure.passband_ripple_db(frequency, transimpedance, channel_f3db / measure.CHEBYSHEV_EDGE_RATIO)

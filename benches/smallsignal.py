@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import measure
 import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,19 @@ GATES = ["fgip", "fgin", "fgop", "fgon", "fgm"]
 LOOP_GATES = ["fgc", "fgr", "o1"]
 INTEGRATORS = ["xint1", "xint2", "xint3"]
 HOLDER_HENRY = "1e12"
+
+# A held point is taken where the channel has stopped moving. The reset sequence runs in 1 ns
+# steps to 3 us, where int1's loop and sense nodes may still move by tens of millivolts per
+# microsecond (about 40 mV/us at the ff corners with 20 uA), so the awake channel runs on in
+# 10 us runs from the last run's node voltages until every gate and loop node moves less than
+# 0.1 mV/us over the last microsecond. Settled, the channel still moves by 0.002 to 0.006 mV/us
+# (cutoff, noise, stab and model benches at tt, ss_hot, ff_hot and ff_cold), a twentieth of
+# the bound.
+RESET_STOP, RESET_STEP = 3e-6, "1n"
+MORE_STOP, MORE_STEP = 10e-6, "10n"
+MORE_RUNS = 10
+RATE_LENGTH = 1e-6
+SETTLED_MV_US = 0.1
 
 # Cells taken from ip/ as plain files, for a configuration that lists only some of them
 _plain_cells = []
@@ -152,23 +166,93 @@ def printed(log, names, source):
     return values
 
 
-def settle_gates(name, circuit, gates, conditions=CORNER, stop="3u", step="1n"):
-    """Run the reset sequence and return the settled voltage of each gate, by name.
+def channel_loop_nodes(top="xdut", filter_path="xdut.xfilter"):
+    """The nodes of the channel's loops, beside its held gates, whose settling a held point needs:
+    int1's nodes and its common-mode loop, the other integrators' nodes, each core's CMFF sense
+    node, the vcm buffer's output and the channel's outputs. top and filter_path are the paths
+    of mudif_top's and mudif_filter's nets ("" for nets at the top level)."""
+    def path(*parts):
+        return ".".join(part for part in parts if part)
 
-    The run also leaves every node's settled voltage in NAME.ic, for nodesets().
-    """
+    nodes = ["inp", "inn", "outp", "outn"]
+    nodes += [path(top, net) for net in ("vbpi1", "vcm")]
+    nodes += [path(top, "xcm", net) for net in ("d2", "tail")]
+    nodes += [path(filter_path, net) for net in ("p2", "n2", "p3", "n3")]
+    nodes += [path(filter_path, integrator, "xcore", "vs") for integrator in INTEGRATORS]
+    return nodes
+
+
+def _settle_deck(conditions, circuit, state, vectors, gates, analysis, run_name):
     prints = "\n".join(f"print v({gate})[length(v({gate}))-1]" for gate in gates)
-    body = f"""{preamble(conditions)}
+    return f"""{preamble(conditions)}
 {circuit}
+{f'.include "{state}"' if state else ''}
 .control
 set num_threads=1
 set numdgt=10
-tran {step} {stop}
-wrnodev {name}.ic
+set wr_singlescale
+set wr_vecnames
+save {' '.join(vectors)}
+{analysis}
+wrnodev {run_name}_end.ic
+wrdata {run_name}.txt {' '.join(vectors)}
 {prints}
 .endc"""
-    log = run(name, body)
-    values = printed(log, [f"v({gate})[length(v({gate}))-1]" for gate in gates], name)
+
+
+def settle_gates(name, circuit, awake, gates, loop_nodes, conditions=CORNER, more_runs=MORE_RUNS):
+    """Settle the channel through its reset sequence until it has stopped moving, and return the
+    settled voltage of each gate, by name.
+
+    circuit runs the reset sequence and awake is the same circuit with the controls at their
+    awake levels. The first run takes the reset sequence to RESET_STOP; while some gate or loop
+    node still moves faster than SETTLED_MV_US over the last RATE_LENGTH of a run, the awake
+    circuit runs on for MORE_STOP from the last run's node voltages, at most more_runs times.
+    Prints NAME_us, the settle's length, and NAME_mv_us, the fastest rate at its end, as
+    figures, and each node's rate on stderr. A settle that has not stopped raises RunError. The
+    settled node voltages are left in NAME.ic, for nodesets().
+    """
+    _, _, folder = environment()
+    watched = list(dict.fromkeys(list(gates) + list(loop_nodes)))
+    vectors = [f"v({node})" for node in watched]
+    run_name, state, length = name, None, 0.0
+    for more in range(more_runs + 1):
+        if more == 0:
+            body = _settle_deck(conditions, circuit, None, vectors, gates, f"tran {RESET_STEP} {RESET_STOP:g}", name)
+            length = RESET_STOP
+        else:
+            run_name = f"{name}_more{more}"
+            body = _settle_deck(conditions, awake, state, vectors, gates, f"tran {MORE_STEP} {MORE_STOP:g}", run_name)
+            length += MORE_STOP
+        log = run(run_name, body)
+        state = folder / f"{run_name}_end.ic"
+        try:
+            columns = measure.read_wrdata(folder / f"{run_name}.txt", ["time"] + vectors)
+            # V/s to mV/us
+            rates = {node: 1e-3 * measure.end_rate(columns["time"], columns[f"v({node})"], RATE_LENGTH)
+                     for node in watched}
+        except measure.MeasureError as error:
+            raise RunError(f"{run_name}: {error}") from None
+        fastest = max(rates, key=lambda node: abs(rates[node]))
+        print(f"{run_name}: after {length * 1e6:g} us, {fastest} moves {rates[fastest]:+.4f} mV/us",
+              file=sys.stderr, flush=True)
+        if abs(rates[fastest]) < SETTLED_MV_US:
+            break
+
+    # Report the end of the settle, and keep its state for the held decks
+    for node in watched:
+        print(f"{name}: {node} moves {rates[node]:+.4f} mV/us", file=sys.stderr)
+    print(f"{name}_us = {length * 1e6:g}")
+    print(f"{name}_mv_us = {abs(rates[fastest]):.4f}", flush=True)
+    if abs(rates[fastest]) >= SETTLED_MV_US:
+        raise RunError(f"{name} has not settled: after {length * 1e6:g} us {fastest} still moves "
+                       f"{rates[fastest]:+.4f} mV/us, against less than {SETTLED_MV_US:g}")
+    try:
+        text = state.read_text()
+    except OSError as error:
+        raise RunError(f"{state.name}: {error}") from None
+    (folder / f"{name}.ic").write_text(f"* the settled state of {name}, from {state.name}\n{text}")
+    values = printed(log, [f"v({gate})[length(v({gate}))-1]" for gate in gates], run_name)
     return {gate: values[f"v({gate})[length(v({gate}))-1]"] for gate in gates}
 
 
@@ -255,9 +339,15 @@ def channel(photo_ua, code, awake, ac=""):
     ])
 
 
+def settle_channel(name, photo_ua, code, conditions=CORNER, more_runs=MORE_RUNS):
+    """Settle the whole channel through its reset sequence; returns the gate values."""
+    return settle_gates(name, channel(photo_ua, code, awake=False), channel(photo_ua, code, awake=True),
+                        channel_gates(), channel_loop_nodes(), conditions, more_runs)
+
+
 def held_channel(name, photo_ua, code, conditions=CORNER, ac=""):
     """Settle the channel through its reset sequence, then return the awake circuit with holders."""
-    values = settle_gates(f"{name}_settle", channel(photo_ua, code, awake=False), channel_gates(), conditions)
+    values = settle_channel(f"{name}_settle", photo_ua, code, conditions)
     return settled_channel(f"{name}_settle", values, photo_ua, code, ac)
 
 

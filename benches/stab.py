@@ -27,6 +27,7 @@ VCM_LOAD_UA = 60
 RESET_CONTROLS = {"bias_en_in": "{vdd}", "fg_rst_in": "{vdd}", "clamp_in": "{vdd}"}
 GATES = ([f"xint{index}.xcore.{gate}" for index in (1, 2, 3) for gate in smallsignal.GATES]
          + [f"xcm.{gate}" for gate in smallsignal.LOOP_GATES])
+LOOP_NODES = smallsignal.channel_loop_nodes(top="", filter_path="")
 WIRES = """cwvbp vbp 0 50f
 cwvbpi1 vbpi1 0 50f
 cwvbpi2 vbpi2 0 100f
@@ -111,7 +112,8 @@ def channel(code, awake, broken, reset=False, photo_ua=PHOTO_UA, common=False):
 def common_mode_margin(code, photo_ua):
     """Phase margin of int1's common-mode loop, cut at vbpi, with the photocurrent at photo_ua."""
     name = f"stab_cm_{photo_ua}ua"
-    values = smallsignal.settle_gates(f"{name}_settle", channel(code, False, False, photo_ua=photo_ua), GATES)
+    values = smallsignal.settle_gates(f"{name}_settle", channel(code, False, False, photo_ua=photo_ua),
+                                      channel(code, True, False, photo_ua=photo_ua), GATES, LOOP_NODES)
     body = f"""{smallsignal.preamble()}
 {channel(code, True, False, photo_ua=photo_ua, common=True)}
 {smallsignal.holders(values)}
@@ -133,7 +135,8 @@ wrdata {name}.txt loop_cm
 def main():
     smallsignal.configure(sys.argv[1:], "Loop gains of the integrators and the vcm buffer at the searched trim code.")
     code = trimsearch.search()
-    values = smallsignal.settle_gates("stab_settle", channel(code, False, False), GATES)
+    values = smallsignal.settle_gates("stab_settle", channel(code, False, False), channel(code, True, False),
+                                      GATES, LOOP_NODES)
     runs = []
     for integrator, (pnode, nnode) in NODES.items():
         pside, nside = LOOPS.get(integrator, ("b1p", "b1n"))

@@ -25,8 +25,10 @@ Operating-point holder in a transient
 
 A 1e12 H inductor from a DC source holds a floating gate for AC and noise, but ngspice stops a
 transient that contains one with "timestep too small". The small-signal benches are therefore
-commands (``benches/smallsignal.py``). A transient deck runs the reset sequence and prints every
-gate's settled voltage, and a second deck holds each gate at that value through the inductor.
+commands (``benches/smallsignal.py``). A transient deck runs the reset sequence, further decks run
+the awake channel on until it has stopped moving (see "Held points taken before the channel
+settled" below) and print every gate's settled voltage, and a last deck holds each gate at that
+value through the inductor.
 
 pfet_01v8_lvt has no 0.15 um length
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -280,6 +282,37 @@ reference gates held, nothing sets the loop's first-stage output at DC, and at c
 the held operating point put int1's nodes at 1.17 V where the settle transient had left them at
 0.71 and 0.49 V (``cutoff`` bench, schematic). The first stage's output ``o1`` is now held like
 the gates, and the held point lies within 20 mV of the transient's.
+
+Held points taken before the channel settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every held-point bench (the trim search, ``cutoff``, ``noise``, ``cmrr``, ``stab`` and ``model``)
+took its gate values and nodesets from a settle transient of a fixed 3 us, and nothing checked
+that the held nodes had stopped moving. With photocurrent, int1's common mode keeps moving long
+after the clamps open while the differential output is already within 1% of final, so no wake
+figure showed it. At ff_cold with 20 uA and code 1, ``vbpi1`` still rose at 39.8 mV/us at 3 us,
+and int1's CMFF sense node ``vs`` rose from 0.626 to 0.659 V and ``inn`` fell from 0.625 to
+0.603 V before they stopped (a scratch rerun of the ``cutoff`` bench's settle deck continued to
+33 us). The ripple there was read as 1.60 dB from the 3 us point.
+
+The settle now runs on: after the 3 us reset run, the awake channel continues in 10 us runs from
+the last run's node voltages until every held gate and every loop node (int1's nodes, the
+common-mode loop, the other integrators' nodes, each core's ``vs``, ``vcm`` and the outputs)
+moves less than 0.1 mV/us over the last microsecond, in at most ten runs. Each settle prints its
+length and its fastest rate as figures (``*_settle_us``, ``*_settle_mv_us``) and each node's rate
+in its log, and a bench whose settle has not stopped fails. A continued run agrees with one
+unbroken 1 ns transient to 0.1 mV at 6 and 15 us (scratch, ff_cold, 20 uA). Settled, the rates
+are 0.002 to 0.006 mV/us; the 20 uA point needs 23 us at ff_cold and 13 us elsewhere, and the
+dark and 10 uA points 13 us. ``test_the_reset_run_alone_leaves_the_channel_moving_at_ff_cold_with_20_ua``
+runs the 3 us settle alone at ff_cold with 20 uA and keeps it failing the bound.
+
+Settled, the ripple with 20 uA is 1.96 dB at ff_cold, 1.31 dB at ff_hot, 1.18 dB at tt, 1.21 dB
+at ss_cold and 0.68 dB at ss_hot, against 1.60, 1.15, 1.15, 1.21 and 0.68 dB from the 3 us point;
+the cutoffs moved by under 1% and stay within the row (``signoff sim signoff/mudif.toml cutoff``
+at each corner, extracted). A settle of 33 us changed the ripple by under 0.002 dB from the
+bound's point at ff_cold and ff_hot (scratch). The noise row reads 21.9 to 24.7 nA at the corners
+where it holds and 27.6 nA at ss_hot, and the worst loop phase margin at ff_hot is 63.1 degrees,
+as before (``noise`` and ``stab`` benches, extracted).
 
 Common-mode loop out of headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

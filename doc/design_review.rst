@@ -328,3 +328,8 @@ the row names another.
      - low
      - The pfet mirror's gate held at vdd through its reset pair asleep (``vfgmp`` at vdd).
      - ``powerdown_current`` row at five corners.
+   * - 39
+     - Held points were taken 3 us into the wake, while int1's common mode still moved.
+     - high
+     - Settle runs on until every gate and loop node moves under 0.1 mV/us.
+     - Every held-point bench; the 3 us settle test at ff_cold.

@@ -359,6 +359,24 @@ def effective_conditions(body, header):
     return temp, vdd
 
 
+def settle_run(folder, body, mv_us, moving=None):
+    """Write what one run of a settle leaves: every watched node at 0.6 V, each (or the vector
+    moving alone) rising at mv_us over its last microsecond, and its end state; return the
+    printed gate values."""
+    data, vectors = re.search(r"(?m)^wrdata (\S+) (.+)$", body).groups()
+    end = re.search(r"(?m)^wrnodev (\S+)$", body)[1]
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)$", body)[1])
+    times = [0.0, stop - 1e-6, stop]
+    lines = [" time " + vectors]
+    for t in times:
+        rows = [0.6 - (mv_us * 1e-3 if t < stop and moving in (None, vector) else 0.0) for vector in vectors.split()]
+        lines.append(f" {t:.9e}" + "".join(f" {v:.9e}" for v in rows))
+    (folder / data).write_text("\n".join(lines) + "\n")
+    (folder / end).write_text(f"* state of {end}\n.ic v(xdut.vbp) = 0.8\n")
+    gates = re.findall(r"(?m)^print (v\(\S+\)\[length\(v\(\S+\)\)-1\])$", body)
+    return "".join(f"{gate} = 0.6\n" for gate in gates)
+
+
 @pytest.fixture
 def fake_signoff(tmp_path, monkeypatch):
     """A run folder at ss_cold with ngspice replaced by a channel whose cutoff steps 5% a code."""
@@ -374,9 +392,8 @@ def fake_signoff(tmp_path, monkeypatch):
 
     def run(name, body):
         decks[name] = body
-        if name.endswith("_settle"):
-            (tmp_path / f"{name}.ic").write_text(".ic v(xdut.vbp) = 0.8\n")
-            return "".join(f"v({gate})[length(v({gate}))-1] = 0.6\n" for gate in smallsignal.channel_gates())
+        if re.search(r"_settle(_more\d+)?$", name):
+            return settle_run(tmp_path, body, 0.0)
         bits = [int(re.search(rf"(?m)^vtrim{bit} \S+ 0 (\S+)$", body)[1] != "0") for bit in range(3)]
         code = bits[0] + 2 * bits[1] + 4 * bits[2]
         frequency, gain = chebyshev_response(4.2149e6 * 1.05 ** (code - 4))
@@ -407,11 +424,91 @@ def test_corner_runs_settle_and_analyse_at_the_corner(fake_signoff):
     assert effective_conditions(decks["corner_0ua"], header) == (-20.0, 1.425)
 
 
+def scheduled_settle(monkeypatch, folder, decks, schedule):
+    """Replace ngspice by settle runs whose watched nodes move at the rates of schedule, in turn;
+    each entry is a rate in mV/us, or (rate, the vector that moves alone)."""
+    rates = iter(schedule)
+
+    def run(name, body):
+        decks[name] = body
+        rate = next(rates)
+        return settle_run(folder, body, *(rate if isinstance(rate, tuple) else (rate,)))
+
+    monkeypatch.setattr(smallsignal, "run", run)
+
+
+def test_a_settle_that_still_moves_runs_on_awake_from_its_last_state(fake_signoff, monkeypatch, tmp_path, capsys):
+    _, decks = fake_signoff
+    decks.clear()
+    scheduled_settle(monkeypatch, tmp_path, decks, [40.0, 0.5, 0.05])
+    values = smallsignal.settle_channel("case_settle", 20, 1)
+    assert list(decks) == ["case_settle", "case_settle_more1", "case_settle_more2"]
+    # the reset run takes the sequence; the runs after it, the awake channel from the last state
+    assert "tran 1n 3e-06" in decks["case_settle"] and "pwl(" in decks["case_settle"]
+    for run, before in (("case_settle_more1", "case_settle"), ("case_settle_more2", "case_settle_more1")):
+        assert "tran 10n 1e-05" in decks[run] and "pwl(" not in decks[run]
+        assert f'.include "{tmp_path / f"{before}_end.ic"}"' in decks[run]
+    printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["case_settle_us"]) == 23
+    assert float(printed["case_settle_mv_us"]) == pytest.approx(0.05, rel=1e-3)
+    # the held decks start from the last run's state
+    assert "case_settle_more2_end.ic" in (tmp_path / "case_settle.ic").read_text()
+    assert smallsignal.nodesets("case_settle") == ".nodeset v(xdut.vbp)=0.8"
+    assert values == {gate: 0.6 for gate in smallsignal.channel_gates()}
+
+
+def test_a_settle_judges_every_gate_and_loop_node_by_its_fastest(fake_signoff, monkeypatch, tmp_path, capsys):
+    _, decks = fake_signoff
+    decks.clear()
+    # int1's sense node alone moves, falling, and then stops
+    scheduled_settle(monkeypatch, tmp_path, decks, [(-0.5, "v(xdut.xfilter.xint1.xcore.vs)"), 0.0])
+    smallsignal.settle_channel("case_settle", 20, 1)
+    assert list(decks) == ["case_settle", "case_settle_more1"]
+    watched = re.search(r"(?m)^save (.+)$", decks["case_settle"])[1].split()
+    assert set(watched) == {f"v({node})" for node in smallsignal.channel_gates() + smallsignal.channel_loop_nodes()}
+    assert "xdut.xfilter.xint1.xcore.vs moves -0.5000 mV/us" in capsys.readouterr().err
+
+
+def test_a_settle_that_never_stops_fails_after_its_runs(fake_signoff, monkeypatch, tmp_path, capsys):
+    _, decks = fake_signoff
+    decks.clear()
+    scheduled_settle(monkeypatch, tmp_path, decks, [0.2] * (smallsignal.MORE_RUNS + 1))
+    with pytest.raises(smallsignal.RunError, match=r"has not settled: after 103 us .* \+0\.2000 mV/us"):
+        smallsignal.settle_channel("case_settle", 20, 1)
+    assert len(decks) == smallsignal.MORE_RUNS + 1
+    assert "case_settle_mv_us = 0.2000" in capsys.readouterr().out
+
+
+def test_a_settle_cut_at_the_reset_run_fails_while_the_nodes_move(fake_signoff, monkeypatch, tmp_path):
+    _, decks = fake_signoff
+    decks.clear()
+    scheduled_settle(monkeypatch, tmp_path, decks, [0.12])
+    with pytest.raises(smallsignal.RunError, match="after 3 us"):
+        smallsignal.settle_channel("case_settle", 20, 1, more_runs=0)
+    assert list(decks) == ["case_settle"]
+
+
+@needs_ngspice
+def test_the_reset_run_alone_leaves_the_channel_moving_at_ff_cold_with_20_ua():
+    # The whole channel at ff_cold with 20 uA, settled as the held benches did before their
+    # settle ran on: the reset run alone, to 3 us. The settle's bound must fail it.
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    out = ROOT / "build" / "tests" / "settle_3us"
+    done = subprocess.run(["signoff", "sim", "tests/cases/settle_3us.toml", "settle_3us", "--corner", "ff_cold",
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    log = (out / "spec" / "settle_3us" / "ff_cold" / "command.log").read_text()
+    assert done.returncode != 0, done.stdout[-2000:]
+    assert re.search(r"(?m)^settle_3us failed: settle_3us has not settled: after 3 us ", log), log[-2000:]
+    rates = re.findall(r"(?m)^settle_3us_mv_us = (\S+)$", log)
+    assert len(rates) == 1 and float(rates[0]) > smallsignal.SETTLED_MV_US
+
+
 def test_search_prints_each_run_and_its_code(fake_signoff, capsys):
     # 4.2149 MHz at code 4 and 5% a code, so 4.647 MHz at code 6 and 4.879 MHz at code 7
     trimsearch.search()
     printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", capsys.readouterr().out))
-    assert set(printed) == {"search_code4_mhz", "search_code6_mhz", "search_code7_mhz", "code"}
+    settles = {f"search_code{code}_settle_{unit}" for code in (4, 6, 7) for unit in ("us", "mv_us")}
+    assert set(printed) == {"search_code4_mhz", "search_code6_mhz", "search_code7_mhz", "code"} | settles
     assert float(printed["search_code4_mhz"]) == pytest.approx(4.2149, rel=2e-4)
     assert float(printed["search_code6_mhz"]) == pytest.approx(4.2149 * 1.05 ** 2, rel=2e-4)
     assert float(printed["search_code7_mhz"]) == pytest.approx(4.2149 * 1.05 ** 3, rel=2e-4)

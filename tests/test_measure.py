@@ -631,3 +631,22 @@ def test_integral_of_a_constant_and_a_ramp():
     assert measure.integral(RAMP_T, RAMP, 0.2505e-6, 0.75e-6) == pytest.approx(expected, rel=1e-9)
     with pytest.raises(measure.MeasureError):
         measure.integral(RAMP_T, RAMP, 0.5e-6, 0.4e-6)
+
+
+# Rate at the end of a record
+
+def test_end_rate_of_a_ramp_and_of_an_exponential():
+    t = np.linspace(0, 10e-6, 1001)
+    assert measure.end_rate(t, 2 + 3e3 * t, 1e-6) == pytest.approx(3e3)
+    tau = 4e-6
+    # change over the last microsecond of exp(-t / tau), divided by it
+    expected = (math.exp(-10 / 4) - math.exp(-9 / 4)) / 1e-6
+    assert measure.end_rate(t, np.exp(-t / tau), 1e-6) == pytest.approx(expected, rel=1e-4)
+
+
+def test_end_rate_fails_on_a_record_shorter_than_its_length():
+    t = np.linspace(0, 0.5e-6, 11)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.end_rate(t, t, 1e-6)
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.end_rate(t, t, 0)
