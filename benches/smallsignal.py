@@ -27,9 +27,9 @@ HOLDER_HENRY = "1e12"
 # steps to 3 us, where int1's loop and sense nodes may still move by tens of millivolts per
 # microsecond (about 40 mV/us at the ff corners with 20 uA), so the awake channel runs on in
 # 10 us runs from the last run's node voltages until every gate and loop node moves less than
-# 0.1 mV/us over the last microsecond. Settled, the channel still moves by 0.002 to 0.006 mV/us
-# (cutoff, noise, stab and model benches at tt, ss_hot, ff_hot and ff_cold), a twentieth of
-# the bound.
+# 0.1 mV/us over the last microsecond. The settles of a whole sign-off run end at 0.002 to
+# 0.016 mV/us, and run on to 33 us the channel still moves by about 0.005 mV/us (ff_cold and
+# ff_hot with 20 uA), a twentieth of the bound.
 RESET_STOP, RESET_STEP = 3e-6, "1n"
 MORE_STOP, MORE_STEP = 10e-6, "10n"
 MORE_RUNS = 10

@@ -301,9 +301,10 @@ common-mode loop, the other integrators' nodes, each core's ``vs``, ``vcm`` and 
 moves less than 0.1 mV/us over the last microsecond, in at most ten runs. Each settle prints its
 length and its fastest rate as figures (``*_settle_us``, ``*_settle_mv_us``) and each node's rate
 in its log, and a bench whose settle has not stopped fails. A continued run agrees with one
-unbroken 1 ns transient to 0.1 mV at 6 and 15 us (scratch, ff_cold, 20 uA). Settled, the rates
-are 0.002 to 0.006 mV/us; the 20 uA point needs 23 us at ff_cold and 13 us elsewhere, and the
-dark and 10 uA points 13 us. ``test_the_reset_run_alone_leaves_the_channel_moving_at_ff_cold_with_20_ua``
+unbroken 1 ns transient to 0.1 mV at 6 and 15 us (scratch, ff_cold, 20 uA). In the whole
+sign-off run the 158 settles end at 0.002 to 0.016 mV/us; the 20 uA point needs 23 us at ff_cold
+and 13 us elsewhere, and the dark and 10 uA points 13 us. Run on to 33 us, the channel still
+moves by about 0.005 mV/us (scratch, ff_cold and ff_hot with 20 uA). ``test_the_reset_run_alone_leaves_the_channel_moving_at_ff_cold_with_20_ua``
 runs the 3 us settle alone at ff_cold with 20 uA and keeps it failing the bound.
 
 Settled, the ripple with 20 uA is 1.96 dB at ff_cold, 1.31 dB at ff_hot, 1.18 dB at tt, 1.21 dB
@@ -539,4 +540,4 @@ Planted circuit fault
 place of 31.6 um. In a ``signoff sim signoff/mudif.toml model --corner tt`` run on a patched copy
 of the third core the model's cutoff fell to 1.028 MHz with the channel's at 1.029 MHz and code 7,
 against 5.13 MHz at code 4 unpatched, and the sign-off run catches it by the cutoff row. Its
-three-run trim search keeps that run short: the faults stage of the whole run took 315 s.
+three-run trim search keeps that run short: the faults stage of the last clean run took 388 s.
