@@ -540,4 +540,4 @@ Planted circuit fault
 place of 31.6 um. In a ``signoff sim signoff/mudif.toml model --corner tt`` run on a patched copy
 of the third core the model's cutoff fell to 1.028 MHz with the channel's at 1.029 MHz and code 7,
 against 5.13 MHz at code 4 unpatched, and the sign-off run catches it by the cutoff row. Its
-three-run trim search keeps that run short: the faults stage of the last clean run took 388 s.
+three-run trim search keeps that run short: the faults stage of the last clean run took 422 s.

@@ -60,8 +60,8 @@ derate. The drawn core passes DRC and LVS in its own configuration, `signoff/mud
 no periodic noise analysis. The model rows come from the Python model in `model/`, whose
 parameters the model bench takes from block simulations of the three integrators and the load at
 the same corner and code. The last clean `.ci/run`, on a fresh clone with an empty HOME and 8
-idle cores, took 24.0 minutes from start to verdict, with the virtual environment, the tests and
-both sign-off runs (the channel's planted faults took 388 s of it).
+idle cores, took 24.8 minutes from start to verdict, with the virtual environment, the tests and
+both sign-off runs (the channel's planted faults took 422 s of it).
 
 `doc/datasheet.rst` is the user guide, with the transimpedance, wake, trim, offset and area
 figures and the plots. The untrimmed spread and the drift of a fixed code are in
@@ -102,7 +102,7 @@ and of the drawn core):
 make test
 ```
 
-The whole sign-off takes about 23 minutes on 8 cores.
+The whole sign-off takes about 24 minutes on 8 cores.
 
 To draw the integrator core into `build/layout/mudif_intcore.gds`:
 
