@@ -275,6 +275,16 @@ def falling_edge(t, y):
     return crossing_time(t, y, float(np.min(y)) + 0.5 * swing, rising=False)
 
 
+def rising_edge(t, y):
+    """Return the time of the first rise of a logic signal through the middle of its swing."""
+    t, y = _record(t, y, "edge")
+    y = _real(y, "edge")
+    swing = float(np.ptp(y))
+    if swing <= 0:
+        raise MeasureError("edge: the signal never moves")
+    return crossing_time(t, y, float(np.min(y)) + 0.5 * swing, rising=True)
+
+
 def settling_time(t, y, t_start, tolerance=0.01):
     """Return the time from t_start to the last instant the signal is outside its settling band.
 

@@ -49,7 +49,8 @@ def gates():
 
 
 def signals():
-    names = ["v(enable)", "output", "cm1", "v(xdut.fgrst)", "v(xdut.clamp)", "v(ready)", "v(xdut.vcm)"]
+    names = ["v(enable)", "output", "cm1", "supply", "v(bias_en)", "v(xdut.fgrst)", "v(xdut.clamp)", "v(ready)",
+             "v(xdut.vcm)"]
     names += [f"v({node})" for node in LEVELS.values()]
     names += [f"v({node})" for _, node, _, _ in gates()]
     return names
@@ -159,6 +160,14 @@ def figures(columns):
     # printed as its injection, read once the edge is over and before clamp falls.
     fall = measure.falling_edge(time, columns["v(xdut.fgrst)"])
     found["fgrst_fall"] = fall
+
+    # Average the supply current over the 16 reset cycles, from bias_en's rise to fgrst's fall,
+    # while the clamps hold the nodes and the bias's boost branches run
+    rise = measure.rising_edge(time, columns["v(bias_en)"])
+    if not rise < fall:
+        raise measure.MeasureError(f"bias_en rises at {rise:g} s, not before fgrst falls at {fall:g} s")
+    found["bias_en_rise"] = rise
+    found["reset_supply_ua"] = measure.integral(time, columns["supply"], rise, fall) / (fall - rise) * 1e6
     before, after = fall - EDGE_GUARD, fall + INJECTION_DELAY
     for label, node in LEVELS.items():
         level = columns[f"v({node})"]
@@ -219,7 +228,7 @@ def main():
     quantities, device_saves, groups = device_quantities(cells, netlist.top_level(channel))
     aliases = {key: f"d{index}" for index, key in enumerate(quantities)}
 
-    saves = " ".join(name for name in signals() if name not in ("output", "cm1"))
+    saves = " ".join(name for name in signals() if name not in ("output", "cm1", "supply"))
     lets = "\n".join(f"let {aliases[key]} = {expression}" for key, expression in quantities.items())
     body = f"""{smallsignal.preamble()}
 {channel}
@@ -228,10 +237,11 @@ set num_threads=1
 set numdgt=10
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(inp) v(inn) {saves} {' '.join(device_saves)}
+save v(outp) v(outn) v(inp) v(inn) i(vdd) {saves} {' '.join(device_saves)}
 tran {DEVICE_STEP:g} {STOP:g} 0 2n
 let output = v(outp) - v(outn)
 let cm1 = (v(inp) + v(inn)) / 2
+let supply = -i(vdd)
 wrdata wake.txt {' '.join(signals())}
 {lets}
 linearize {' '.join(aliases.values())}

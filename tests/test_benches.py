@@ -790,7 +790,13 @@ def wake_record(input_offsets=(1e-3, -3e-3, 2e-3)):
     output = np.where(time < 0.5e-6, 0.0, 0.2 * (1 - np.exp(-np.clip(time - 0.5e-6, 0, None) / 100e-9)))
     # int1's common mode rises by 40 mV 100 ns after the release and settles 1.5 mV above its reset value
     common = 0.6 + 40e-3 * np.exp(-((time - release - 100e-9) / 30e-9) ** 2) + 1.5e-3 * (time > release + 300e-9)
-    columns = {"time": time, "v(enable)": enable, "output": output, "cm1": common, "v(xdut.fgrst)": fgrst,
+    # bias_en rises at 0.58 us; the channel draws 900 uA until fgrst falls, then 300 uA, with a
+    # 5 mA spike before bias_en that the reset figure must leave out
+    bias_en = np.where(time > 0.58e-6, 1.5, 0.0)
+    supply = np.where(time > 0.58e-6, np.where(time > fall, 300e-6, 900e-6), 0.0)
+    supply = supply + 5e-3 * ((time > 0.4e-6) & (time < 0.45e-6))
+    columns = {"time": time, "v(enable)": enable, "output": output, "cm1": common, "supply": supply,
+               "v(bias_en)": bias_en, "v(xdut.fgrst)": fgrst,
                "v(xdut.clamp)": clamp, "v(ready)": np.where(time > 0.92e-6, 1.5, 0.0), "v(xdut.vcm)": vcm,
                "v(xdut.vfgi1)": vfgi1, "v(xdut.vfgi2)": vfgi2, "v(xdut.vfgo)": vfgo, "v(xdut.vfgmp)": vfgmp}
     # the edge injects 2 mV into int2's fgip and 1.5 mV into its fgin
@@ -835,6 +841,8 @@ def test_wake_figures_of_a_known_record():
     assert found["cm1_error_mv"] == pytest.approx(1.5, abs=1e-3)
     assert found["cm1_peak_mv"] == pytest.approx(40.0, abs=0.05)
     assert found["ready_us"] == pytest.approx(0.42, abs=1e-3)
+    assert found["bias_en_rise"] == pytest.approx(0.58e-6, abs=0.2e-9)
+    assert found["reset_supply_ua"] == pytest.approx(900.0, rel=2e-3)
 
 
 def test_wake_worst_gate_error_does_not_depend_on_the_integrator():

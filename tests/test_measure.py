@@ -624,6 +624,13 @@ def test_falling_edge_skips_an_earlier_rising_edge():
         measure.falling_edge(RAMP_T, np.ones(RAMP_T.size))
 
 
+def test_rising_edge_skips_an_earlier_falling_edge():
+    y = 1.5 * ((RAMP_T < 0.2005e-6) | (RAMP_T > 0.7005e-6))
+    assert measure.rising_edge(RAMP_T, y) == pytest.approx(0.7005e-6, abs=1e-12)
+    with pytest.raises(measure.MeasureError, match="never moves"):
+        measure.rising_edge(RAMP_T, np.ones(RAMP_T.size))
+
+
 def test_integral_of_a_constant_and_a_ramp():
     assert measure.integral(RAMP_T, np.full(RAMP_T.size, 2e-12), 0.1e-6, 0.6e-6) == pytest.approx(1e-18, rel=1e-9)
     # the ramp 2 t / 1 us from 0.25 to 0.75 us, ends between samples
