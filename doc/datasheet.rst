@@ -69,11 +69,14 @@ gates, and opens the node clamps one cycle later. ``ready`` rises with the clamp
 Wake (schematic blocks, extracted core)        tt      ss_cold ff_hot  ss_hot  ff_cold
 ============================================== ======= ======= ======= ======= =======
 enable to ``ready`` (us)                       0.41    0.41    0.41    0.41    0.41
-enable to output within 1%, 20 uA (us)         0.94    0.74    1.50    0.83    1.15
+enable to output within 1%, 20 uA (us)         0.94    0.74    1.50    0.83    1.14
 ``ready`` to output within 1% (us)             0.54    0.34    1.10    0.42    0.74
 int1's common mode after the release (mV)      2.2     1.1     6.5     1.8     9.2
 its peak in the first 500 ns (mV)              60      5       133     6       107
+supply current during the 16 reset cycles (uA) 883     753     879     1068    656
 ============================================== ======= ======= ======= ======= =======
+
+Size the supply and its decoupling for this current, which flows at every wake.
 
 The limit on the wake is 2.5 us. int1's common mode is read against its clamped value just
 before the clamps open. While the clamps are closed the common-mode loop is held at its dark
@@ -107,21 +110,21 @@ Figures at the corners
 =============================================== =========== ====== ======= ====== ====== ======= ========
 Row                                             Limit       tt     ss_cold ff_hot ss_hot ff_cold Source
 =============================================== =========== ====== ======= ====== ====== ======= ========
-Wake, enable to 1% of final, 20 uA (us)         at most 2.5 0.94   0.74    1.50   0.83   1.15    channel
+Wake, enable to 1% of final, 20 uA (us)         at most 2.5 0.94   0.74    1.50   0.83   1.14    channel
 Cutoff, dark (MHz)                              4.4 to 5.6  5.13   5.06    4.86   4.75   4.99    channel
-Cutoff, 20 uA (MHz)                             4.4 to 5.6  5.16   5.15    4.81   4.78   5.12    channel
-Passband ripple, dark (dB)                      at most 1.0 0.53   0.60    0.55   0.70   0.52    channel
-Passband ripple, 20 uA (dB)                     at most 1.0 1.15   1.21    1.15   0.68   1.60    channel
+Cutoff, 20 uA (MHz)                             4.4 to 5.6  5.16   5.15    4.79   4.78   5.07    channel
+Passband ripple, dark (dB)                      at most 1.0 0.53   0.60    0.55   0.71   0.52    channel
+Passband ripple, 20 uA (dB)                     at most 1.0 1.18   1.21    1.31   0.68   1.96    channel
 Floating-gate droop over 100 us (mV)            at most 5   0.20   0.29    0.21   0.19   0.12    channel
 CMRR, 16 mismatch samples, worst (dB)           at least 25 42.8                                 channel
 Supply current, dark, code 4 (uA)               at most 530 312    207     495    290    353     channel
 Power-down current (uA)                         at most 2   0.001  0.0003  0.18   0.005  0.0005  channel
-Input noise, 10 kHz to 5 MHz, worst (nA rms)    at most 25  23.6   23.0    24.8   27.6   22.1    channel
+Input noise, 10 kHz to 5 MHz, worst (nA rms)    at most 25  23.6   23.0    24.7   27.6   21.9    channel
 1 MHz over 20 MHz gain (dB)                     at least 30 43.6   44.2    45.0   45.4   44.9    channel
 Worst loop phase margin (deg)                   at least 60 74.0   81.8    63.1   80.0   66.2    channel
 Bias start-up to 95% (ns)                       at most 250 22.1   33.3    16.2   29.8   16.3    channel
-Model cutoff against the transistors (%)        at most 5   0.08   0.06    0.06   0.09   0.004   model
-THD, 10 uA peak differential at 1 MHz (dB)      stretch -40 -42.2  -41.7   -38.1  -44.8  -30.7   model
+Model cutoff against the transistors (%)        at most 5   0.08   0.06    0.06   0.09   0.01    model
+THD, 10 uA peak differential at 1 MHz (dB)      stretch -40 -42.2  -41.6   -38.3  -44.9  -30.6   model
 =============================================== =========== ====== ======= ====== ====== ======= ========
 
 *channel* means the whole channel as transistors, with the extracted core and the other blocks
@@ -145,13 +148,13 @@ pairs, so it moves with the resistor's process and temperature.
 =================================================== ======= ======= ======= ======= =======
 At 10 uA, trimmed code                              tt      ss_cold ff_hot  ss_hot  ff_cold
 =================================================== ======= ======= ======= ======= =======
-DC transimpedance, transistors (kOhm)               9.72    10.76   8.63    10.81   8.30
-DC transimpedance, model (kOhm)                     9.71    10.75   8.62    10.80   8.29
-cutoff, transistors (MHz)                           5.16    5.11    4.85    4.79    4.96
-cutoff, model (MHz)                                 5.16    5.11    4.85    4.78    4.96
-ripple, transistors (dB)                            0.74    0.71    0.78    0.58    0.90
-ripple, model (dB)                                  0.74    0.71    0.78    0.59    0.90
-input noise, model (nA rms)                         23.0    22.1    23.8    27.1    19.5
+DC transimpedance, transistors (kOhm)               9.72    10.76   8.62    10.81   8.29
+DC transimpedance, model (kOhm)                     9.71    10.75   8.61    10.80   8.28
+cutoff, transistors (MHz)                           5.16    5.11    4.85    4.79    4.95
+cutoff, model (MHz)                                 5.16    5.11    4.84    4.78    4.95
+ripple, transistors (dB)                            0.74    0.71    0.79    0.58    0.94
+ripple, model (dB)                                  0.74    0.71    0.79    0.59    0.94
+input noise, model (nA rms)                         23.0    22.0    23.8    27.1    19.5
 floating-gate droop over 100 us, model (mV)         0.11    0.10    0.21    0.16    0.12
 =================================================== ======= ======= ======= ======= =======
 
@@ -221,8 +224,8 @@ Rows not met
 ============================= ================================ ============================================
 Row or budget                 Best figure                      Reason
 ============================= ================================ ============================================
-Passband ripple               1.60 dB at ff_cold with 20 uA    the unequal gm of each output pair's sides
-                              (0.52 to 0.70 dB dark)           at full scale turns int1's common mode
+Passband ripple               1.96 dB at ff_cold with 20 uA    the unequal gm of each output pair's sides
+                              (0.52 to 0.71 dB dark)           at full scale turns int1's common mode
                                                                into signal near the band edge
 Input noise                   27.6 nA at ss_hot (23.6 at tt)   the output devices, set by g_me, give 64%
                                                                of the power at ss_hot

@@ -383,9 +383,9 @@ Ripple, three attempts on the third core (``cutoff`` bench, worst of 0 and 20 uA
 3. Output devices at gm/ID 6.5 (W = 3.2, L = 3 um) with the copies matched, int2's and int3's inputs
    at 5 uA, and int1's loop slowed from a 1.2 MHz to a 0.3 MHz crossing, because near its crossing
    the loop's admittance is inductive and cancelled most of the nodes' capacitive common-mode
-   admittance between 1 and 3 MHz: 0.68 dB at ss_hot, 1.15 to 1.21 dB at tt, ss_cold and ff_hot,
-   1.60 dB at ff_cold, each with 20 uA; 0.52 to 0.70 dB dark (extracted, ``signoff sim
-   signoff/mudif.toml cutoff noise -j 8``).
+   admittance between 1 and 3 MHz: 0.68 dB at ss_hot, 1.18 to 1.31 dB at tt, ss_cold and ff_hot,
+   1.96 dB at ff_cold, each with 20 uA; 0.52 to 0.71 dB dark (extracted, held where the channel
+   has settled, ``signoff run signoff/mudif.toml -j 8``).
 
 The third is the design. The cutoff row holds at every corner (4.75 to 5.16 MHz), and the ripple
 row stays in ``signoff/pending``. The arithmetic of what is left: the leak is the product of the
@@ -403,9 +403,9 @@ Noise, three attempts on the third core (``noise`` bench, worst of 0 and 20 uA):
 2. Output devices at 12 uA, W = 3.2, L = 4 um (13 um2 against flicker): 23.7 nA at tt, 20.5 to
    28.5 nA dark over the corners, 33.1 nA at ss_hot with 20 uA, where devices ran into triode
    (schematic, ``signoff sim ... cutoff noise wake stab --schematic -j 4``).
-3. The design of ripple attempt 3: 23.6 nA at tt, 22.1 to 27.6 nA over the corners, ss_hot worst
-   (extracted). Shares at ss_hot: output devices 41% thermal and 23% flicker, input pairs 15% and
-   4%, CMFF copies 9%, input sources 4%, load 3%.
+3. The design of ripple attempt 3: 23.6 nA at tt, 21.9 to 27.6 nA over the corners, ss_hot worst
+   (extracted, settled). Shares at ss_hot: output devices 41% thermal and 23% flicker, input pairs
+   15% and 4%, CMFF copies 9%, input sources 4%, load 3%.
 
 At ss_hot the third gives 761 nA2 against the 625 nA2 of 25 nA. Of the 136 nA2 that are left, the
 output devices' flicker (175 nA2) halves with twice their gate area, at the price of about 8% more
@@ -540,4 +540,5 @@ Planted circuit fault
 place of 31.6 um. In a ``signoff sim signoff/mudif.toml model --corner tt`` run on a patched copy
 of the third core the model's cutoff fell to 1.028 MHz with the channel's at 1.029 MHz and code 7,
 against 5.13 MHz at code 4 unpatched, and the sign-off run catches it by the cutoff row. Its
-three-run trim search keeps that run short: the faults stage of the last clean run took 422 s.
+three-run trim search keeps that run short: the faults stage took 874 s in the last clean run,
+and 422 s in the run before it, whose cores ran about twice as fast.

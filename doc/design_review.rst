@@ -333,3 +333,9 @@ the row names another.
      - high
      - Settle runs on until every gate and loop node moves under 0.1 mV/us.
      - Every held-point bench; the 3 us settle test at ff_cold.
+   * - 40
+     - The datasheet gave the supply current awake and asleep only; the 16 reset cycles draw about
+       three times the awake current.
+     - medium
+     - The mean over the reset cycles tabled at each corner.
+     - ``wake`` bench (``reset_supply_ua``) at five corners; ``doc/datasheet.rst``.

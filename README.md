@@ -36,19 +36,19 @@ chooses its own code at 27 C and 1.5 V: code 4 at tt, 6 at the ss corners and 1 
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Wake, enable to 1% of final with 20 uA (us) | at most 2.5 | 0.94 | 0.74 | 1.50 | 0.83 | 1.15 | met |
-| Cutoff, trimmed, worst of 0 and 20 uA (MHz) | 4.4 to 5.6 | 5.16 | 5.15 | 4.81 | 4.75 | 5.12 | met |
-| Passband ripple, worst of 0 and 20 uA (dB) | at most 1.0 | 1.15 | 1.21 | 1.15 | 0.70 | 1.60 | missed, pending |
+| Wake, enable to 1% of final with 20 uA (us) | at most 2.5 | 0.94 | 0.74 | 1.50 | 0.83 | 1.14 | met |
+| Cutoff, trimmed, worst of 0 and 20 uA (MHz) | 4.4 to 5.6 | 5.16 | 5.15 | 4.79 | 4.75 | 5.07 | met |
+| Passband ripple, worst of 0 and 20 uA (dB) | at most 1.0 | 1.18 | 1.21 | 1.31 | 0.71 | 1.96 | missed, pending |
 | Floating-gate droop over 100 us (mV) | at most 5 | 0.20 | 0.29 | 0.21 | 0.19 | 0.12 | met |
 | CMRR, 16 mismatch samples at tt, worst (dB) | at least 25 | 42.8 | | | | | met |
 | Supply current at tt, dark, code 4 (uA) | at most 530 | 312 | | | | | met |
 | Power-down current (uA) | at most 2 | 0.001 | 0.0003 | 0.18 | 0.005 | 0.0005 | met |
-| Input noise, 10 kHz to 5 MHz (nA rms) | at most 25 | 23.6 | 23.0 | 24.8 | 27.6 | 22.1 | missed at ss_hot, pending |
+| Input noise, 10 kHz to 5 MHz (nA rms) | at most 25 | 23.6 | 23.0 | 24.7 | 27.6 | 21.9 | missed at ss_hot, pending |
 | 1 MHz over 20 MHz gain (dB) | at least 30 | 43.6 | 44.2 | 45.0 | 45.4 | 44.9 | met |
 | Worst loop phase margin (deg) | at least 60 | 74.0 | 81.8 | 63.1 | 80.0 | 66.2 | met |
 | Bias start-up to 95% (ns) | at most 250 | 22.1 | 33.3 | 16.2 | 29.8 | 16.3 | met |
-| Model cutoff against the transistors (%) | at most 5 | 0.08 | 0.06 | 0.06 | 0.09 | 0.004 | met |
-| Model THD, 10 uA peak differential at 1 MHz (dB) | stretch, at most -40 | -42.2 | -41.7 | -38.1 | -44.8 | -30.7 | missed at ff_hot and ff_cold (stretch) |
+| Model cutoff against the transistors (%) | at most 5 | 0.08 | 0.06 | 0.06 | 0.09 | 0.01 | met |
+| Model THD, 10 uA peak differential at 1 MHz (dB) | stretch, at most -40 | -42.2 | -41.6 | -38.3 | -44.9 | -30.6 | missed at ff_hot and ff_cold (stretch) |
 
 The sequencer's rows are judged once: its self-checking testbench (`tb/`) reports 0 failures
 with the reset test included, and the stock OpenROAD flow for sky130hd (`flow/`) routes it with
@@ -60,8 +60,10 @@ derate. The drawn core passes DRC and LVS in its own configuration, `signoff/mud
 no periodic noise analysis. The model rows come from the Python model in `model/`, whose
 parameters the model bench takes from block simulations of the three integrators and the load at
 the same corner and code. The last clean `.ci/run`, on a fresh clone with an empty HOME and 8
-idle cores, took 24.8 minutes from start to verdict, with the virtual environment, the tests and
-both sign-off runs (the channel's planted faults took 422 s of it).
+idle cores, took 52.6 minutes from start to verdict, with the virtual environment, the tests and
+both sign-off runs (the channel's rows 1906 s and its planted faults 874 s). The same benches
+took 883 s and 422 s in the clean run before it, so the cores of this run ran at about half that
+speed. The run is longer than the 25 minutes that it should take on 8 cores.
 
 `doc/datasheet.rst` is the user guide, with the transimpedance, wake, trim, offset and area
 figures and the plots. The untrimmed spread and the drift of a fixed code are in
@@ -102,7 +104,7 @@ and of the drawn core):
 make test
 ```
 
-The whole sign-off takes about 24 minutes on 8 cores.
+The whole sign-off took about 51 minutes on 8 cores in the last clean run.
 
 To draw the integrator core into `build/layout/mudif_intcore.gds`:
 
@@ -110,7 +112,7 @@ To draw the integrator core into `build/layout/mudif_intcore.gds`:
 make layout
 ```
 
-To record the trim table and the crossings (about 10 minutes each on 8 cores), the model's
+To record the trim table and the crossings (about 10 and 23 minutes on 8 cores), the model's
 records over every trim code and the transistor distortion (a few minutes each), and the
 cutoff of the schematic and the extracted core at one code (about 2 minutes):
 
