@@ -112,8 +112,9 @@ To draw the integrator core into `build/layout/mudif_intcore.gds`:
 make layout
 ```
 
-To record the trim table and the crossings (about 10 and 23 minutes on 8 cores), the model's
-records over every trim code and the transistor distortion (a few minutes each), and the
+To record the trim table and the crossings (on 8 cores, about 10 minutes for the trim table at
+the speed of the run before the last, and 23 minutes for the crossings in their last run), the
+model's records over every trim code and the transistor distortion (a few minutes each), and the
 cutoff of the schematic and the extracted core at one code (about 2 minutes):
 
 ```
