@@ -265,24 +265,24 @@ def integral(t, y, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
 
 
-def falling_edge(t, y):
-    """Return the time of the first fall of a logic signal through the middle of its swing."""
+def _edge(t, y, rising):
+    """Return the time of the first crossing of a logic signal through the middle of its swing."""
     t, y = _record(t, y, "edge")
     y = _real(y, "edge")
     swing = float(np.ptp(y))
     if swing <= 0:
         raise MeasureError("edge: the signal never moves")
-    return crossing_time(t, y, float(np.min(y)) + 0.5 * swing, rising=False)
+    return crossing_time(t, y, float(np.min(y)) + 0.5 * swing, rising=rising)
+
+
+def falling_edge(t, y):
+    """Return the time of the first fall of a logic signal through the middle of its swing."""
+    return _edge(t, y, rising=False)
 
 
 def rising_edge(t, y):
     """Return the time of the first rise of a logic signal through the middle of its swing."""
-    t, y = _record(t, y, "edge")
-    y = _real(y, "edge")
-    swing = float(np.ptp(y))
-    if swing <= 0:
-        raise MeasureError("edge: the signal never moves")
-    return crossing_time(t, y, float(np.min(y)) + 0.5 * swing, rising=True)
+    return _edge(t, y, rising=True)
 
 
 def settling_time(t, y, t_start, tolerance=0.01):
